@@ -1,0 +1,2 @@
+# sar10 builds and benches
+include mk/cosim.mk

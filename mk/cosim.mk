@@ -1,0 +1,1 @@
+# placeholder until the logic build lands
