@@ -1,0 +1,98 @@
+* sar10 analog core: array, switches, top-plate reset and comparator
+
+.subckt sar10_core vin vref vcm vdda vssa smp top_rst cmp_clk cmp
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ trim_sign trim6 trim5 trim4 trim3 trim2 trim1 trim0
+
+* comparator, first so that a seed draws the same instance in every deck
+* cmp is high when the reference node is above the top plate, which is when vin
+* is above the trial level, so the logic keeps the bit.
+Xcmp ref top cmp_clk cmp vdda vssa sar10_comparator
+
+* top-plate reset pair and C(ref)
+Xreset top ref vcm top_rst vdda vssa sar10_topreset
+
+* capacitor and trim array
+Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 sar10_caparray
+
+* sampling switch timing
+Xdriver smp tgn tgp conv convb vdda vssa sar10_smpdriver
+
+* bottom-plate slices
+* Gate width follows the bit weight down to 0.3 um, so bits 3 to 0 settle faster
+* than the rest. Reference and ground switches settle 0.25 LSB well within 40 ns.
+XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_bpswitch wtg=12u ngtg=4 wp=2u wn=1u
+XB8 b8 vin vref tgn tgp conv convb dac8 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=1u wn=0.5u
+XB7 b7 vin vref tgn tgp conv convb dac7 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=0.5u wn=0.3u
+XB6 b6 vin vref tgn tgp conv convb dac6 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=0.3u wn=0.3u
+XB5 b5 vin vref tgn tgp conv convb dac5 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=0.3u wn=0.3u
+XB4 b4 vin vref tgn tgp conv convb dac4 vdda vssa sar10_bpswitch wtg=0.4u ngtg=1 wp=0.3u wn=0.3u
+XB3 b3 vin vref tgn tgp conv convb dac3 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB2 b2 vin vref tgn tgp conv convb dac2 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB1 b1 vin vref tgn tgp conv convb dac1 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB0 b0 vin vref tgn tgp conv convb dac0 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+
+* dummy unit, grounded during conversion
+XBD bd vin vref tgn tgp conv convb vssa vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+
+* trim slices
+Xtrim6 t6 vref conv convb trim6 trim_sign vdda vssa sar10_trimswitch
+Xtrim5 t5 vref conv convb trim5 trim_sign vdda vssa sar10_trimswitch
+Xtrim4 t4 vref conv convb trim4 trim_sign vdda vssa sar10_trimswitch
+Xtrim3 t3 vref conv convb trim3 trim_sign vdda vssa sar10_trimswitch
+Xtrim2 t2 vref conv convb trim2 trim_sign vdda vssa sar10_trimswitch
+Xtrim1 t1 vref conv convb trim1 trim_sign vdda vssa sar10_trimswitch
+Xtrim0 t0 vref conv convb trim0 trim_sign vdda vssa sar10_trimswitch
+
+* estimated wire loads, 0.2 fF/um
+* top plate, 1200 um through the array
+Cw_top top vssa 240f
+* comparator inputs, 100 um each
+Cw_ref ref vssa 20f
+* bottom plates, 3 um a unit plus 100 um to the slice
+Cw_b9 b9 vssa 327f
+Cw_b8 b8 vssa 174f
+Cw_b7 b7 vssa 97f
+Cw_b6 b6 vssa 58f
+Cw_b5 b5 vssa 39f
+Cw_b4 b4 vssa 30f
+Cw_b3 b3 vssa 25f
+Cw_b2 b2 vssa 22f
+Cw_b1 b1 vssa 21f
+Cw_b0 b0 vssa 21f
+Cw_bd bd vssa 21f
+* trim bottom plates
+Cw_t6 t6 vssa 58f
+Cw_t5 t5 vssa 39f
+Cw_t4 t4 vssa 30f
+Cw_t3 t3 vssa 25f
+Cw_t2 t2 vssa 22f
+Cw_t1 t1 vssa 21f
+Cw_t0 t0 vssa 21f
+* vin and vref along the slices, 500 um each
+Cw_vin vin vssa 100f
+Cw_vref vref vssa 100f
+* vcm to the reset pair, 200 um
+Cw_vcm vcm vssa 40f
+* switch timing lines, 300 um each
+Cw_tgn tgn vssa 60f
+Cw_tgp tgp vssa 60f
+Cw_conv conv vssa 60f
+Cw_convb convb vssa 60f
+* logic lines, 150 um each
+Cw_smp smp vssa 30f
+Cw_top_rst top_rst vssa 30f
+Cw_cmp_clk cmp_clk vssa 30f
+Cw_cmp cmp vssa 30f
+Cw_dac9 dac9 vssa 30f
+Cw_dac8 dac8 vssa 30f
+Cw_dac7 dac7 vssa 30f
+Cw_dac6 dac6 vssa 30f
+Cw_dac5 dac5 vssa 30f
+Cw_dac4 dac4 vssa 30f
+Cw_dac3 dac3 vssa 30f
+Cw_dac2 dac2 vssa 30f
+Cw_dac1 dac1 vssa 30f
+Cw_dac0 dac0 vssa 30f
+
+.ends sar10_core

@@ -1,0 +1,45 @@
+* sar10 sampling-switch timing driver, shared by every bottom-plate and trim slice
+
+.subckt sar10_smpdriver smp tgn tgp conv convb vdd vss
+
+* delay chain, long channels
+* Four L=1u stages hold the transmission gates on for about 1 ns past the
+* top-plate release at ff, so their injection lands on driven nodes.
+XC1N s1 smp vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XC1P s1 smp vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XC2N s2 s1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XC2P s2 s1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XC3N s3 s2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XC3P s3 s2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XC4N s4 s3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XC4P s4 s3 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+
+* transmission-gate enable, NOR(s3, convd)
+* It waits for convd, two stages after conv, so the slices have dropped
+* their vref and ground switches before the gates reopen.
+XE1N ten s3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XE2N ten convd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XE1P ten_m s3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XE2P ten convd ten_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* gate buffers, about 80 fF of gates and 60 fF of wire on each line
+XBPN tgp ten vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XBPP tgp ten vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XBNN tgn tgp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XBNP tgn tgp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+
+* conversion enable, NOR(s4, tgn)
+* Taken from the buffered gate line, so the slices switch only once the
+* NMOS of every transmission gate is off.
+XV1N conv s4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XV2N conv tgn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XV1P conv_m s4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XV2P conv tgn conv_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* conv buffers, 18 slices
+XIVN convb conv vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XIVP convb conv vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XIDN convd convb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XIDP convd convb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+.ends sar10_smpdriver
