@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Trim reach, weights and steps at the comparator from the trim_range bench's readings."""
+
+import os
+import sys
+
+WEIGHTS = 7
+FULL_CODE = 2**WEIGHTS - 1
+QUARTER_SCALE_LSB = 256
+
+
+class ReadingError(ValueError):
+    pass
+
+
+def parse(text):
+    """Return {(level, code, sign): difference_mv} from lines 'trim_reading LEVEL CODE SIGN MV'."""
+    readings = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "trim_reading":
+            continue
+        if len(fields) != 5:
+            raise ReadingError(f"line {number}: expected 4 values after trim_reading: {line!r}")
+        try:
+            level = float(fields[1])
+            code = int(float(fields[2]))
+            sign = int(float(fields[3]))
+            difference = float(fields[4])
+        except ValueError:
+            raise ReadingError(f"line {number}: not a number: {line!r}") from None
+        key = (round(level, 6), code, sign)
+        if key in readings:
+            raise ReadingError(f"line {number}: repeated reading {key}")
+        readings[key] = difference
+    return readings
+
+
+def _reading(readings, level, code, sign):
+    try:
+        return readings[(round(level, 6), code, sign)]
+    except KeyError:
+        raise ReadingError(f"no reading at vin {level} V, trim code {code}, sign {sign}") from None
+
+
+def trim_value(weights_up, weights_down, signed_code):
+    """Top-plate step of a signed trim code; sign 1 (negative codes) moves the top plate down."""
+    code = abs(signed_code)
+    if signed_code >= 0:
+        return sum(w for k, w in enumerate(weights_up) if code >> k & 1)
+    return -sum(w for k, w in enumerate(weights_down) if code >> k & 1)
+
+
+def analyse(readings):
+    mid = _reading(readings, 0.5, 0, 0)
+    quarter = _reading(readings, 0.25, 0, 0)
+    lsb_mv = (quarter - mid) / QUARTER_SCALE_LSB
+    if lsb_mv <= 0:
+        raise ReadingError(f"the top plate did not rise for a lower input (LSB {lsb_mv:.4g} mV)")
+
+    reach_up = _reading(readings, 0.5, FULL_CODE, 0) - mid
+    reach_down = mid - _reading(readings, 0.5, FULL_CODE, 1)
+    injection = abs(mid)
+
+    weights_up = [_reading(readings, 0.5, 1 << k, 0) - mid for k in range(WEIGHTS)]
+    weights_down = [mid - _reading(readings, 0.5, 1 << k, 1) for k in range(WEIGHTS)]
+
+    # out of order: a weight not above the one below it, or the wrong polarity
+    order_errors = 0
+    for weights in (weights_up, weights_down):
+        order_errors += weights[0] <= 0
+        order_errors += sum(weights[k] <= weights[k - 1] for k in range(1, WEIGHTS))
+
+    steps = [
+        abs(trim_value(weights_up, weights_down, code + 1) - trim_value(weights_up, weights_down, code))
+        for code in range(-FULL_CODE, FULL_CODE)
+    ]
+
+    figures = {
+        "lsb_mv": lsb_mv,
+        "injection_mv": injection,
+        "reach_up_mv": reach_up,
+        "reach_down_mv": reach_down,
+        "covered_mv": min(reach_up, reach_down) - injection,
+        "step_max_lsb": max(steps) / lsb_mv,
+        "order_errors": order_errors,
+    }
+    for k in range(WEIGHTS):
+        figures[f"weight{k}_up_lsb"] = weights_up[k] / lsb_mv
+        figures[f"weight{k}_down_lsb"] = weights_down[k] / lsb_mv
+    return figures
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: trim_range.py [RUN_LOG]", file=sys.stderr)
+        return 2
+    if len(argv) == 2:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    else:
+        print("trim_range.py: give a run log or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        with open(path) as log:
+            figures = analyse(parse(log.read()))
+    except (OSError, ReadingError) as error:
+        print(f"trim_range.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
