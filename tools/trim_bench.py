@@ -55,11 +55,11 @@ def alternate(values):
     return result
 
 
-def source_text(path):
-    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
+def source_text(path, root=str(ROOT)):
+    return (ROOT / path).read_text().replace("$ROOT", root)
 
 
-def conversion_deck(setup, title, inputs, trim_sign=0, trim_code=0):
+def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0):
     """A deck converting each input once, in order, and printing one 'result' line per conversion."""
     points = [f"0 {inputs[0]:.6f}"]
     for index, level in enumerate(inputs[1:]):
@@ -68,12 +68,7 @@ def conversion_deck(setup, title, inputs, trim_sign=0, trim_code=0):
     read_times = [FIRST_SAMPLE_NS + index * PERIOD_NS + READ_AFTER_NS for index in range(len(inputs))]
     stop = read_times[-1] + 10
 
-    lines = [
-        f"sar10 {title}",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        "",
-        CORE_INSTANCE,
+    lines = [f"sar10 {title}", *header_lines, "", CORE_INSTANCE,
         source_text("spice/sar10_core.spice"),
         source_text("bench/fixture.spice"),
         source_text("bench/ctrl_xspice.spice"),
@@ -96,9 +91,14 @@ def conversion_deck(setup, title, inputs, trim_sign=0, trim_code=0):
             f"meas tran code_now find code at={at}n",
             f"meas tran valid_now find v(valid) at={at}n",
             f'echo "result {index} $&code_now $&valid_now $&half"',
+            f'echo "code_{index + 1} = $&code_now"',
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def signoff_includes(setup):
+    return [f".include {setup['header']}", f".include {setup['netlist']}"]
 
 
 def run_ngspice(setup, name, text):
@@ -148,8 +148,7 @@ def parse_value(output, key):
 def comparator_offset_mv(setup):
     deck = (ROOT / "bench/comparator_offset.spice").read_text().splitlines()
     text = "\n".join(
-        ["sar10 comparator offset, same seed", f".include {setup['header']}", f".include {setup['netlist']}"]
-        + deck[1:]
+        ["sar10 comparator offset, same seed", *signoff_includes(setup)] + deck[1:]
     )
     output = run_ngspice(setup, "comparator_offset", text)
     match = re.search(r"^offset_mv\s*=\s*(\S+)", output, re.MULTILINE)
@@ -162,7 +161,7 @@ def production_trim(setup, figures):
     """One conversion at trim code zero, then the trim code from tools/trim.py."""
     vref = setup["vref"]
     vin = (TRIM_CODE_CENTRE + 0.5) * vref / CODES
-    output = run_ngspice(setup, "trim_zero", conversion_deck(setup, "conversion at trim code zero", [vin]))
+    output = run_ngspice(setup, "trim_zero", conversion_deck("conversion at trim code zero", [vin], signoff_includes(setup)))
     (code,) = parse_results(output, 1)
 
     offset = trim.offset_lsb([(vin, [code])], vref)
@@ -188,7 +187,7 @@ def trim_figures(setup):
     vref = setup["vref"]
     inputs = [(TRIM_CODE_CENTRE + 0.5 + shift) * vref / CODES for shift in CHECK_OFFSETS_LSB]
     output = run_ngspice(
-        setup, "trimmed", conversion_deck(setup, "conversions after trim", inputs, sign, steps)
+        setup, "trimmed", conversion_deck("conversions after trim", inputs, signoff_includes(setup), sign, steps)
     )
     codes = parse_results(output, len(inputs))
     after = trim.offset_lsb([(vin, [code]) for vin, code in zip(inputs, codes)], vref)
@@ -204,7 +203,7 @@ def dc_trimmed_figures(setup):
     vref = setup["vref"]
     inputs = alternate(DC_INPUTS)
     output = run_ngspice(
-        setup, "dc_trimmed", conversion_deck(setup, "16 DC inputs after trim", inputs, sign, steps)
+        setup, "dc_trimmed", conversion_deck("16 DC inputs after trim", inputs, signoff_includes(setup), sign, steps)
     )
     codes = parse_results(output, len(inputs))
     errors = [abs(code - int(CODES * vin / vref)) for vin, code in zip(inputs, codes)]
