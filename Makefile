@@ -1,2 +1,47 @@
 # sar10 builds and benches
+#
+#   make convert VIN="0.05 0.5 0.95"   convert a few DC inputs on transistors at typical, print the codes
+#   make test                          the unit tests, then the whole sign-off (signoff run)
+#   make cosim                         the conversion logic as a d_cosim library for ngspice
+#   make caparray                      type out spice/sar10_caparray.spice again
+#   make bench BENCH=convert CORNER=tt_1p20V_25C   one bench at one corner, while designing
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/sar10.toml
+VIN ?= 0.05 0.5 0.95
+BENCH ?= convert
+CORNER ?= tt_1p20V_25C
+
+.PHONY: all convert test unit signoff caparray bench clean
+
+all: cosim
+
 include mk/cosim.mk
+
+convert: cosim
+	$(PYTHON) tools/convert.py $(VIN)
+
+unit: cosim
+	$(PYTHON) -m pytest -q tests
+
+# signoff compares the committed array with this fresh copy ([[rebuilt]] in signoff/sar10.toml).
+build/caparray/sar10_caparray.spice: tools/write_caparray.py
+	mkdir -p build/caparray
+	$(PYTHON) tools/write_caparray.py $@
+
+signoff: cosim build/caparray/sar10_caparray.spice
+	$(SIGNOFF) run $(CONFIG)
+	@echo "signoff/pending, the open items:"
+	@cat signoff/pending
+
+test: unit signoff
+
+caparray:
+	$(PYTHON) tools/write_caparray.py spice/sar10_caparray.spice
+
+bench: cosim
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean: cosim-clean
+	rm -rf build

@@ -16,6 +16,10 @@ Vin vin_src 0 pwl(0 0.05 1252n 0.05 1253n 0.95 2452n 0.95 2453n 0.30 3652n 0.30 
 + 4852n 0.70 4853n 0.15 6052n 0.15 6053n 0.85 7252n 0.85 7253n 0.45 8452n 0.45 8453n 0.55)
 
 .control
+* The logic's d_cosim instance would make ngspice cut trtol from 7 to 1 for the whole circuit.
+* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept, as in
+* the block benches (doc/notes/whole-converter-run-time.md).
+set xtrtol=7
 save v(vref_src) v(vdda) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 2n 9750n
 

@@ -13,6 +13,10 @@ Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac8 dac7 dac6 dac5 da
 Vin vin_src 0 0.4995
 
 .control
+* The logic's d_cosim instance would make ngspice cut trtol from 7 to 1 for the whole circuit.
+* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept, as in
+* the block benches (doc/notes/whole-converter-run-time.md).
+set xtrtol=7
 save v(vdda) v(vref_src) v(vcm_src) i(vdda) i(vvref) i(vvcm)
 tran 2n 4900n
 

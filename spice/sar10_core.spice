@@ -19,15 +19,20 @@ Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 sar10_caparray
 Xdriver smp tgn tgp conv convb vdda vssa sar10_smpdriver
 
 * bottom-plate slices
-* Gate width follows the bit weight down to 0.3 um, so bits 3 to 0 settle faster
-* than the rest. Reference and ground switches settle 0.25 LSB well within 40 ns.
-XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_bpswitch wtg=12u ngtg=4 wp=2u wn=1u
-XB8 b8 vin vref tgn tgp conv convb dac8 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=1u wn=0.5u
-XB7 b7 vin vref tgn tgp conv convb dac7 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=0.5u wn=0.3u
-XB6 b6 vin vref tgn tgp conv convb dac6 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=0.3u wn=0.3u
-XB5 b5 vin vref tgn tgp conv convb dac5 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=0.3u wn=0.3u
-XB4 b4 vin vref tgn tgp conv convb dac4 vdda vssa sar10_bpswitch wtg=0.4u ngtg=1 wp=0.3u wn=0.3u
-XB3 b3 vin vref tgn tgp conv convb dac3 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+* Transmission gates: width follows the bit weight down to 0.3 um, so bits 3 to 0
+* settle faster than the rest.
+* Reference and ground switches: the comparator's common-mode kick at each evaluation
+* flows through the array into the bottom plates, and a slow bottom plate lets the top
+* plate move further than ref. Each switch is sized so that its bottom plate (bit and
+* wire) has a time constant near 0.1 ns at tt, well inside the 2 ns the comparator
+* integrates: NMOS 0.7 kohm um, PMOS from vref 2.7 kohm um (doc/notes/comparator-kick-offset.md).
+XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_bpswitch wtg=12u ngtg=4 wp=32u wn=16u
+XB8 b8 vin vref tgn tgp conv convb dac8 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=16u wn=8u
+XB7 b7 vin vref tgn tgp conv convb dac7 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=8u wn=4u
+XB6 b6 vin vref tgn tgp conv convb dac6 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=4u wn=2u
+XB5 b5 vin vref tgn tgp conv convb dac5 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=2u wn=1u
+XB4 b4 vin vref tgn tgp conv convb dac4 vdda vssa sar10_bpswitch wtg=0.4u ngtg=1 wp=1.2u wn=0.6u
+XB3 b3 vin vref tgn tgp conv convb dac3 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.6u wn=0.3u
 XB2 b2 vin vref tgn tgp conv convb dac2 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
 XB1 b1 vin vref tgn tgp conv convb dac1 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
 XB0 b0 vin vref tgn tgp conv convb dac0 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
@@ -36,10 +41,11 @@ XB0 b0 vin vref tgn tgp conv convb dac0 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1
 XBD bd vin vref tgn tgp conv convb vssa vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
 
 * trim slices
-Xtrim6 t6 vref conv convb trim6 trim_sign vdda vssa sar10_trimswitch
-Xtrim5 t5 vref conv convb trim5 trim_sign vdda vssa sar10_trimswitch
-Xtrim4 t4 vref conv convb trim4 trim_sign vdda vssa sar10_trimswitch
-Xtrim3 t3 vref conv convb trim3 trim_sign vdda vssa sar10_trimswitch
+* Switch widths follow the trim weight as in the array slices above.
+Xtrim6 t6 vref conv convb trim6 trim_sign vdda vssa sar10_trimswitch wp=4u wn=2u
+Xtrim5 t5 vref conv convb trim5 trim_sign vdda vssa sar10_trimswitch wp=2u wn=1u
+Xtrim4 t4 vref conv convb trim4 trim_sign vdda vssa sar10_trimswitch wp=1.2u wn=0.6u
+Xtrim3 t3 vref conv convb trim3 trim_sign vdda vssa sar10_trimswitch wp=0.6u wn=0.3u
 Xtrim2 t2 vref conv convb trim2 trim_sign vdda vssa sar10_trimswitch
 Xtrim1 t1 vref conv convb trim1 trim_sign vdda vssa sar10_trimswitch
 Xtrim0 t0 vref conv convb trim0 trim_sign vdda vssa sar10_trimswitch

@@ -11,10 +11,10 @@ XSWR ref gate vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; identical to the top swit
 * reference capacitor
 * The bottom plate of C(ref) goes to vss rather than to a switched line, so it needs none of the
 * series units of the array, and four large devices keep the simulation light.
-XCR1 ref vss cap_cmim w=25.5u l=25.5u ; four make 3.92 pF, the top plate with its wiring
-XCR2 ref vss cap_cmim w=25.5u l=25.5u ; four make 3.92 pF, the top plate with its wiring
-XCR3 ref vss cap_cmim w=25.5u l=25.5u ; four make 3.92 pF, the top plate with its wiring
-XCR4 ref vss cap_cmim w=25.5u l=25.5u ; four make 3.92 pF, the top plate with its wiring
+XCR1 ref vss cap_cmim w=24.63u l=24.63u ; four make 3.656 pF, with 20 fF of wire as the top plate: 1087.5 Cu and 240 fF
+XCR2 ref vss cap_cmim w=24.63u l=24.63u ; four make 3.656 pF, with 20 fF of wire as the top plate: 1087.5 Cu and 240 fF
+XCR3 ref vss cap_cmim w=24.63u l=24.63u ; four make 3.656 pF, with 20 fF of wire as the top plate: 1087.5 Cu and 240 fF
+XCR4 ref vss cap_cmim w=24.63u l=24.63u ; four make 3.656 pF, with 20 fF of wire as the top plate: 1087.5 Cu and 240 fF
 
 * reset inverse
 XINVN rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; drives 3 um of gate within 50 ps

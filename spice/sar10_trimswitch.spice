@@ -1,6 +1,7 @@
 * sar10 trim switch slice, one per trim capacitor
 
 .subckt sar10_trimswitch bot vref conv convb trim sign vdd vss
++ wp=0.3u wn=0.3u
 
 * sign select, x = conv xor sign
 * With sign low a selected capacitor steps from ground to vref as sampling
@@ -21,8 +22,10 @@ XHIN high hb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XHIP high hb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * reference and ground switches, 32 Cu at most
-XSP bot pg vref vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XSN bot ng vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Widths come from the core, scaled with the trim weight like the array slices, so a trim
+* plate is as quick as an array plate of the same weight when the comparator kicks.
+XSP bot pg vref vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XSN bot ng vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 
 * break-before-make, pg = NAND(high, not ng), ng = NOR(high, not pg)
 XA1N pg high a1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1

@@ -76,6 +76,8 @@ def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0):
         "Vin vin_src 0 pwl(" + " ".join(points) + ")",
         "",
         ".control",
+        "* keep the analog trtol of 7 under the d_cosim instance (doc/notes/whole-converter-run-time.md)",
+        "set xtrtol=7",
         "save v(vdda) v(valid) v(xcore.top) v(xcore.ref) "
         + " ".join(f"v(data{bit})" for bit in range(10)),
         f"tran 2n {stop}n",

@@ -1,0 +1,22 @@
+"""Input checks of tools/convert.py, which run before any simulation."""
+
+import pytest
+
+import convert
+
+
+def test_inputs_in_range_pass_through():
+    assert convert.checked_inputs(["0", "0.5", "1.0"]) == [0.0, 0.5, 1.0]
+
+
+@pytest.mark.parametrize("values, words", [
+    (["1.2"], "outside the 0 to 1.0 V"),
+    (["-0.01"], "outside the 0 to 1.0 V"),
+    (["half"], "is not a voltage"),
+    ([], "give 1 to 8"),
+    (["0.1"] * 9, "give 1 to 8"),
+])
+def test_bad_inputs_stop_with_a_clear_error(values, words):
+    with pytest.raises(SystemExit) as stop:
+        convert.checked_inputs(values)
+    assert words in str(stop.value)
