@@ -45,6 +45,8 @@ let n = 0
 while n < 8
   let at_time = 1300e-9 + n*1200e-9
   meas tran code_now find code at=$&at_time
+  * the measure interpolates between two time points; a code is a whole number
+  let code_now = floor(code_now + 0.5)
   meas tran valid_now find v(valid) at=$&at_time
   if valid_now < half
     echo "valid is low where a result is due"

@@ -5,16 +5,19 @@ Xdut top ref vcm rst vdd 0 sar10_topreset
 Vdd vdd 0 {vdd}
 
 * array stand-in
-* Four cap_cmim devices (3.40 pF) stand for the array and trim capacitors, so they follow the
-* capacitor corner as the array does. The plain 0.5 pF is the top-plate wiring and device load.
-* The lower node (bottom) stands for the driven bottom plates. It drops 0.48 V 5 ns after the
+* Four cap_cmim devices (3.437 pF, the core's 1087.5 Cu of array and trim capacitors) stand for
+* the array, so they follow the capacitor corner as the array does. The plain 240 fF is the
+* top-plate wire and the 20 fF on ref its wire, as in spice/sar10_core.spice, so the two inputs
+* carry the loads they have in the converter.
+* The lower node (bottom) stands for the driven bottom plates. It drops 0.444 V 5 ns after the
 * second release, which takes the top plate from vcm to 0.085 V as late in a 1.0 V conversion.
-XCA1 top bottom cap_cmim w=23.75u l=23.75u
-XCA2 top bottom cap_cmim w=23.75u l=23.75u
-XCA3 top bottom cap_cmim w=23.75u l=23.75u
-XCA4 top bottom cap_cmim w=23.75u l=23.75u
-Ctop_wire top 0 0.5p
-Vbottom bottom 0 pwl(0 0.48 1405n 0.48 1406n 0)
+XCA1 top bottom cap_cmim w=23.88u l=23.88u
+XCA2 top bottom cap_cmim w=23.88u l=23.88u
+XCA3 top bottom cap_cmim w=23.88u l=23.88u
+XCA4 top bottom cap_cmim w=23.88u l=23.88u
+Ctop_wire top 0 240f
+Cref_wire ref 0 20f
+Vbottom bottom 0 pwl(0 0.444 1405n 0.444 1406n 0)
 
 * mid-scale line through the bench source resistance
 Vcm_src vcm_src 0 {vcm}

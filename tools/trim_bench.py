@@ -91,6 +91,8 @@ def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0):
     for index, at in enumerate(read_times):
         lines += [
             f"meas tran code_now find code at={at}n",
+            # the measure interpolates between time points; a code is a whole number
+            "let code_now = floor(code_now + 0.5)",
             f"meas tran valid_now find v(valid) at={at}n",
             f'echo "result {index} $&code_now $&valid_now $&half"',
             f'echo "code_{index + 1} = $&code_now"',

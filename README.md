@@ -49,7 +49,40 @@ Every figure here comes from the **schematic** (transistors with estimated wire 
 layout) unless the line says otherwise; none comes from the model, which does not exist yet. Each
 names the run that made it.
 
-RESULTS_TABLE
+The runs are `signoff sim signoff/sar10.toml BENCH --corner CORNER` on this tree (`make bench`),
+one bench at one corner, with 20 fixed seeds where a row has samples. A dash means that bench was
+not run at that corner outside the whole sign-off, whose own figures are in
+build/signoff/sar10/report.json after `make test`.
+
+| row (limit) | figure | tt_1p20V_25C | ss_1p08V_m20C | ff_1p32V_85C |
+|---|---|---|---|---|
+| converts_typical, converts_every_corner (at most 2 LSB) | convert.error_max_lsb, 8 DC inputs, trim zero | 1 | 0 | 1 |
+| power (at most 30 uW, tt) | power.total_uw (VDDA 2.76, VREF 2.59, VCM 0.02) | 5.37 | - | - |
+| trim_range (at least 24 mV) | trim_range.covered_mv | 54.05 | 54.45 | 53.58 |
+| trim_step, project row (at most 1 LSB) | trim_range.step_max_lsb | 0.51 | 0.51 | 0.51 |
+| trim_weight_order, project row (0) | trim_range.order_errors | 0 | 0 | 0 |
+| offset_after_trim (at most 1 LSB, 20 seeds) | trim.offset_after_abs_lsb, largest seed | 0.5 | - | - |
+| offset_after_trim_stretch (at most 0.5 LSB) | the same | 0.5 | - | - |
+| offset_tracking, project row (at most 1.25 mV, 20 seeds) | trim.offset_tracking_mv, largest seed | 0.58 | - | - |
+| dc_after_trim (at most 2 LSB) | dc_trimmed.error_max_lsb, 16 inputs, schematic array (not extracted) | 1 | - | - |
+| comparator_offset_sigma (at most 6 mV, 20 seeds) | comparator_offset.offset_mv, sigma | 1.60 | 1.63 | 1.66 |
+| decision_time (at most 20 ns) | comparator_delay.decision_ns at 0.42 mV overdrive | 2.98 | 5.34 | 2.30 |
+| model_agreement, linearity_yield, sinad, sfdr_stretch, logic rows | | not built | | |
+
+The comparator_offset figures at ss and ff come from the runs made when the comparator was built;
+the comparator has not changed since. Block figures without a row, from the same kind of runs:
+
+| block figure | tt | ss | ff |
+|---|---|---|---|
+| comparator input noise, .noise estimate over the integration phase (uV rms) | 203 | 171 | 219 |
+| comparator energy a decision (fJ) | 220 | 145 | 342 |
+| reset switch on-resistance (kohm) | 0.22 | 0.30 | 0.20 |
+| reset injection left between top and ref (mV) | 0.001 | -0.010 | 0.022 |
+| top-plate droop over a conversion held at 0.085 V (mV) | 0.001 | 0.000 | 0.124 |
+| top minus ref after the MSB trial at mid-scale, trim zero (trim_range injection_mv) | 0.07 | 0.02 | 0.11 |
+
+One conversion on transistors at tt takes 52 s of CPU (the convert run: 8 conversions in 6 min 58 s),
+against the plan's 15 s.
 
 ## Set-up and use
 
@@ -65,7 +98,8 @@ make test                           # unit tests (pytest), then signoff run sign
 `make convert` builds the logic library, converts one to eight DC inputs in one transient run at
 trim code zero, and prints each input, its code and the ideal code floor(1024 vin / vref). An input
 outside 0 to 1 V, or one that is not a number, stops it with an error before any simulation.
-`make test` takes about CI_TIME on 8 cores; .ci/run installs what it needs and calls it.
+`make test` runs about 340 CPU-minutes of simulation, most of it the trim bench's 60 whole-converter
+runs, so plan for an hour on 8 cores; .ci/run installs what it needs and calls it.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending with its reason, which is where this build stands.
@@ -88,7 +122,7 @@ CORNER=tt_1p20V_25C` (one bench at one corner through `signoff sim`).
 
 ## Known limits of this build
 
-- Whole-converter runs cost CPU_PER_CONVERSION of CPU a conversion at typical, against the plan's 15 s
+- Whole-converter runs cost 52 s of CPU a conversion at typical, against the plan's 15 s
   (doc/notes/whole-converter-run-time.md).
 - The mid-point and top-plate nodes reach DC only through rshunt. It is 1e12 ohm, not the plan's
   1e15 ohm, at which the operating point did not converge (doc/notes/converter-operating-point.md);

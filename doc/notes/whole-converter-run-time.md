@@ -12,6 +12,7 @@ one: 151 against 152 at 0.15 V, an input whose code sat next to an edge in both 
 less about 1.7 LSB of offset). A larger print step (tran 20n instead of
 2n) saved nothing, because the edges set the step.
 
-44 s a conversion is still about three times the plan's figure. The array's 2178 cap_cmim devices,
+After the switches were resized against the comparator's kick (comparator-kick-offset.md), the
+convert run at tt_1p20V_25C took 6 min 58 s, 52 s a conversion: three and a half times the plan's figure. The array's 2178 cap_cmim devices,
 each with its own plate resistor and internal node, are most of the matrix. The sign-off run time
 grows in proportion; what CI takes is in the README.
