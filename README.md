@@ -49,28 +49,29 @@ Every figure here comes from the **schematic** (transistors with estimated wire 
 layout) unless the line says otherwise; none comes from the model, which does not exist yet. Each
 names the run that made it.
 
-The runs are `signoff sim signoff/sar10.toml BENCH --corner CORNER` on this tree (`make bench`),
-one bench at one corner, with 20 fixed seeds where a row has samples. A dash means that bench was
-not run at that corner outside the whole sign-off, whose own figures are in
-build/signoff/sar10/report.json after `make test`.
+The row figures come from the whole sign-off, `signoff run signoff/sar10.toml` as .ci/run calls it
+on a clean clone of this tree (commit 8c525a1 of the sources; its verdict was SIGNOFF OPEN, with
+every open item in signoff/pending), with 20 fixed seeds where a row has samples. The same figures
+land in build/signoff/sar10/spec/table.md after `make test`.
 
 | row (limit) | figure | tt_1p20V_25C | ss_1p08V_m20C | ff_1p32V_85C |
 |---|---|---|---|---|
 | converts_typical, converts_every_corner (at most 2 LSB) | convert.error_max_lsb, 8 DC inputs, trim zero | 1 | 0 | 1 |
-| power (at most 30 uW, tt) | power.total_uw (VDDA 2.76, VREF 2.59, VCM 0.02) | 5.37 | - | - |
+| power (at most 30 uW, tt) | power.total_uw (VDDA 2.76, VREF 2.59, VCM 0.02) | 5.37 | not run | not run |
 | trim_range (at least 24 mV) | trim_range.covered_mv | 54.05 | 54.45 | 53.58 |
 | trim_step, project row (at most 1 LSB) | trim_range.step_max_lsb | 0.51 | 0.51 | 0.51 |
 | trim_weight_order, project row (0) | trim_range.order_errors | 0 | 0 | 0 |
-| offset_after_trim (at most 1 LSB, 20 seeds) | trim.offset_after_abs_lsb, largest seed | 0.5 | - | - |
-| offset_after_trim_stretch (at most 0.5 LSB) | the same | 0.5 | - | - |
-| offset_tracking, project row (at most 1.25 mV, 20 seeds) | trim.offset_tracking_mv, largest seed | 0.58 | - | - |
-| dc_after_trim (at most 2 LSB) | dc_trimmed.error_max_lsb, 16 inputs, schematic array (not extracted) | 1 | - | - |
-| comparator_offset_sigma (at most 6 mV, 20 seeds) | comparator_offset.offset_mv, sigma | 1.60 | 1.63 | 1.66 |
+| offset_after_trim (at most 1 LSB, 20 seeds) | trim.offset_after_abs_lsb, largest seed | 0.5 | 0.5 | 0.5 |
+| offset_after_trim_stretch (at most 0.5 LSB) | the same | 0.5 | 0.5 | 0.5 |
+| offset_tracking, project row (at most 1.25 mV, 20 seeds) | trim.offset_tracking_mv, largest seed | 0.58 | 0.49 | 0.54 |
+| dc_after_trim (at most 2 LSB) | dc_trimmed.error_max_lsb, 16 inputs, schematic array (not extracted) | 1 | 1 | 1 |
+| comparator_offset_sigma (at most 6 mV, 20 seeds) | comparator_offset.offset_mv, sigma | 1.60 | 1.64 | 1.66 |
 | decision_time (at most 20 ns) | comparator_delay.decision_ns at 0.42 mV overdrive | 2.98 | 5.34 | 2.30 |
-| model_agreement, linearity_yield, sinad, sfdr_stretch, logic rows | | not built | | |
+| model_agreement, linearity_yield, sinad, sfdr_stretch, logic rows | | not built | not built | not built |
 
-The comparator_offset figures at ss and ff come from the runs made when the comparator was built;
-the comparator has not changed since. Block figures without a row, from the same kind of runs:
+dc_after_trim is met here on the schematic array; the row asks for the extracted array, which is not
+drawn yet (drawn_array in signoff/pending). Block figures that no row holds, from
+`signoff sim signoff/sar10.toml BENCH --corner CORNER` (`make bench`) on the same sources:
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
@@ -98,8 +99,8 @@ make test                           # unit tests (pytest), then signoff run sign
 `make convert` builds the logic library, converts one to eight DC inputs in one transient run at
 trim code zero, and prints each input, its code and the ideal code floor(1024 vin / vref). An input
 outside 0 to 1 V, or one that is not a number, stops it with an error before any simulation.
-`make test` runs about 340 CPU-minutes of simulation, most of it the trim bench's 60 whole-converter
-runs, so plan for an hour on 8 cores; .ci/run installs what it needs and calls it.
+`make test` ran 328 CPU-minutes of simulation in 49 minutes on 8 cores in the run above, most of it
+the trim bench's 60 whole-converter runs; .ci/run installs what it needs and calls it.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending with its reason, which is where this build stands.
