@@ -96,3 +96,10 @@ def test_command_line_known_answer(tmp_path):
     )
     assert "trim_sign = 0" in result.stdout
     assert "trim_code = 8" in result.stdout
+
+
+def test_ideal_code_is_floor_and_held_to_the_top_code():
+    assert trim.ideal_code(0.30, 1.0) == 307
+    assert trim.ideal_code(0.5, 1.0) == 512
+    assert trim.ideal_code(0.5, 0.5) == 1023
+    assert trim.ideal_code(0.0, 1.0) == 0

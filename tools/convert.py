@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from trim import ideal_code
 from trim_bench import ROOT, conversion_deck
 
 CORNER = "tt_1p20V_25C"
@@ -73,7 +74,7 @@ def main(argv=None):
 
     print(f"{'vin (V)':>9} {'code':>5} {'ideal':>5}")
     for index, level in enumerate(inputs, 1):
-        print(f"{level:9.4f} {int(codes[index]):5d} {min(int(1024 * level / VREF), 1023):5d}")
+        print(f"{level:9.4f} {int(codes[index]):5d} {ideal_code(level, VREF):5d}")
     return 0
 
 

@@ -46,6 +46,11 @@ def parse_readings(text, repeats):
     return readings
 
 
+def ideal_code(vin, vref):
+    """floor(1024 vin / vref), the code every error figure is counted against, held to the top code."""
+    return min(int(CODES * vin / vref), CODES - 1)
+
+
 def offset_lsb(readings, vref):
     """Mean of (code + 0.5 - 1024 vin / vref): the converter's offset, positive when codes read high."""
     if not (vref > 0 and math.isfinite(vref)):

@@ -55,8 +55,8 @@ def alternate(values):
     return result
 
 
-def source_text(path, root=str(ROOT)):
-    return (ROOT / path).read_text().replace("$ROOT", root)
+def source_text(path):
+    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
 
 
 def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0):
@@ -210,7 +210,7 @@ def dc_trimmed_figures(setup):
         setup, "dc_trimmed", conversion_deck("16 DC inputs after trim", inputs, signoff_includes(setup), sign, steps)
     )
     codes = parse_results(output, len(inputs))
-    errors = [abs(code - int(CODES * vin / vref)) for vin, code in zip(inputs, codes)]
+    errors = [abs(code - trim.ideal_code(vin, vref)) for vin, code in zip(inputs, codes)]
     figures["error_max_lsb"] = max(errors)
     return figures
 
