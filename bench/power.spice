@@ -14,11 +14,11 @@ Vin vin_src 0 0.4995
 
 .control
 * The logic's d_cosim instance would make ngspice cut trtol from 7 to 1 for the whole circuit.
-* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept, as in
-* the block benches (doc/notes/whole-converter-run-time.md).
+* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept
+* (doc/notes/whole-converter-run-time.md).
 set xtrtol=7
 save v(vdda) v(vref_src) v(vcm_src) i(vdda) i(vvref) i(vvcm)
-tran 2n 4900n
+tran 20n 4900n
 
 * three whole conversions, 1250 ns to 4850 ns
 let span = 3600e-9

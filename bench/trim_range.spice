@@ -12,8 +12,8 @@ Vin vin_src 0 {vin_level}
 
 .control
 * The logic's d_cosim instance would make ngspice cut trtol from 7 to 1 for the whole circuit.
-* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept, as in
-* the block benches (doc/notes/whole-converter-run-time.md).
+* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept
+* (doc/notes/whole-converter-run-time.md).
 set xtrtol=7
 save v(xcore.top) v(xcore.ref)
 
@@ -34,7 +34,7 @@ while run < 18
   alterparam trim_code = $&code_now
   alterparam trim_sign = $&sign_now
   reset
-  tran 1n 296n
+  tran 5n 296n
   let difference = v(xcore.top) - v(xcore.ref)
   meas tran difference_now find difference at=295n
   let difference_mv = difference_now*1000

@@ -1,11 +1,10 @@
-* sar10 bottom-plate switch slice, one per bit and one for the dummy unit
+* sar10 bottom-plate switch slice, bits 8 to 0
 
-.subckt sar10_bpswitch bot vin vref tgn tgp conv convb dac vdd vss
+.subckt sar10_bpswitch bot vin vref_sw gnd_sw tgn tgp dac vdd vss
 + wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
 
 * sampling transmission gate
-* Width scaled with the bit so every bit settles with the same time constant.
-* The MSB needs 12u for 5 kohm at 0.6 V, ss, 1.08 V, -20 C.
+* Width scaled with the bit so every bit settles with the same time constant as the MSB.
 XTN vin tgn bot vss sg13_lv_nmos w={wtg} l=0.13u ng={ngtg}
 XTP vin tgp bot vdd sg13_lv_pmos w={wtg} l=0.13u ng={ngtg}
 
@@ -13,30 +12,14 @@ XTP vin tgp bot vdd sg13_lv_pmos w={wtg} l=0.13u ng={ngtg}
 XDN bot tgp bot vss sg13_lv_nmos w={wtg/2} l=0.13u ng={ngtg}
 XDP bot tgn bot vdd sg13_lv_pmos w={wtg/2} l=0.13u ng={ngtg}
 
-* reference and ground switches
-XSP bot pg vref vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-XSN bot ng vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+* switch gate
+XIN dacb dac vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 16u and 8u of switch gate within 0.1 ns
+XIP dacb dac vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* break-before-make
-* pg = NAND(conv, dac, not ng) and ng = NOR(convb, dac, not pg), so each
-* switch waits for the other to be off.
-XA1N pg conv a1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XA2N a1 dac a2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XA3N a2 nb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XA1P pg conv vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XA2P pg dac vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XA3P pg nb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XO1P o1 convb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XO2P o2 dac o1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XO3P ng pb o2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XO1N ng convb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XO2N ng dac vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XO3N ng pb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* feedback inverters
-XFNN nb ng vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XFNP nb ng vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XFPN pb pg vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XFPP pb pg vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* reference and ground switches to the gated rails
+* The rails are open while sampling, so the ground switches of bits at zero may stay on then.
+* They tie these bottom plates together, all at vin, until conv closes the rails.
+XSP bot dacb vref_sw vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XSN bot dacb gnd_sw vss sg13_lv_nmos w={wn} l=0.13u ng=1
 
 .ends sar10_bpswitch

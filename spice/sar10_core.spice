@@ -13,10 +13,10 @@ Xcmp ref top cmp_clk cmp vdda vssa sar10_comparator
 Xreset top ref vcm top_rst vdda vssa sar10_topreset
 
 * capacitor and trim array
-Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 sar10_caparray
+Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 vssa sar10_caparray
 
 * sampling switch timing
-Xdriver smp tgn tgp conv convb vdda vssa sar10_smpdriver
+Xdriver smp trim_sign vref tgn tgp conv convb phase vref_sw gnd_sw vdda vssa sar10_smpdriver
 
 * bottom-plate slices
 * Transmission gates: width follows the bit weight down to 0.3 um, so bits 3 to 0
@@ -26,29 +26,29 @@ Xdriver smp tgn tgp conv convb vdda vssa sar10_smpdriver
 * plate move further than ref. Each switch is sized so that its bottom plate (bit and
 * wire) has a time constant near 0.1 ns at tt, well inside the 2 ns the comparator
 * integrates: NMOS 0.7 kohm um, PMOS from vref 2.7 kohm um (doc/notes/comparator-kick-offset.md).
-XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_bpswitch wtg=12u ngtg=4 wp=32u wn=16u
-XB8 b8 vin vref tgn tgp conv convb dac8 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=16u wn=8u
-XB7 b7 vin vref tgn tgp conv convb dac7 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=8u wn=4u
-XB6 b6 vin vref tgn tgp conv convb dac6 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=4u wn=2u
-XB5 b5 vin vref tgn tgp conv convb dac5 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=2u wn=1u
-XB4 b4 vin vref tgn tgp conv convb dac4 vdda vssa sar10_bpswitch wtg=0.4u ngtg=1 wp=1.2u wn=0.6u
-XB3 b3 vin vref tgn tgp conv convb dac3 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.6u wn=0.3u
-XB2 b2 vin vref tgn tgp conv convb dac2 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
-XB1 b1 vin vref tgn tgp conv convb dac1 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
-XB0 b0 vin vref tgn tgp conv convb dac0 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_msbswitch
+XB8 b8 vin vref_sw gnd_sw tgn tgp dac8 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=16u wn=8u
+XB7 b7 vin vref_sw gnd_sw tgn tgp dac7 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=8u wn=4u
+XB6 b6 vin vref_sw gnd_sw tgn tgp dac6 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=4u wn=2u
+XB5 b5 vin vref_sw gnd_sw tgn tgp dac5 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=2u wn=1u
+XB4 b4 vin vref_sw gnd_sw tgn tgp dac4 vdda vssa sar10_bpswitch wtg=0.4u ngtg=1 wp=1.2u wn=0.6u
+XB3 b3 vin vref_sw gnd_sw tgn tgp dac3 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.6u wn=0.3u
+XB2 b2 vin vref_sw gnd_sw tgn tgp dac2 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB1 b1 vin vref_sw gnd_sw tgn tgp dac1 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB0 b0 vin vref_sw gnd_sw tgn tgp dac0 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
 
 * dummy unit, grounded during conversion
-XBD bd vin vref tgn tgp conv convb vssa vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XBD bd vin tgn tgp conv vdda vssa sar10_dummyswitch
 
 * trim slices
 * Switch widths follow the trim weight as in the array slices above.
-Xtrim6 t6 vref conv convb trim6 trim_sign vdda vssa sar10_trimswitch wp=4u wn=2u
-Xtrim5 t5 vref conv convb trim5 trim_sign vdda vssa sar10_trimswitch wp=2u wn=1u
-Xtrim4 t4 vref conv convb trim4 trim_sign vdda vssa sar10_trimswitch wp=1.2u wn=0.6u
-Xtrim3 t3 vref conv convb trim3 trim_sign vdda vssa sar10_trimswitch wp=0.6u wn=0.3u
-Xtrim2 t2 vref conv convb trim2 trim_sign vdda vssa sar10_trimswitch
-Xtrim1 t1 vref conv convb trim1 trim_sign vdda vssa sar10_trimswitch
-Xtrim0 t0 vref conv convb trim0 trim_sign vdda vssa sar10_trimswitch
+Xtrim6 t6 vref phase trim6 vdda vssa sar10_trimswitch wp=4u wn=2u
+Xtrim5 t5 vref phase trim5 vdda vssa sar10_trimswitch wp=2u wn=1u
+Xtrim4 t4 vref phase trim4 vdda vssa sar10_trimswitch wp=1.2u wn=0.6u
+Xtrim3 t3 vref phase trim3 vdda vssa sar10_trimswitch wp=0.6u wn=0.3u
+Xtrim2 t2 vref phase trim2 vdda vssa sar10_trimswitch
+Xtrim1 t1 vref phase trim1 vdda vssa sar10_trimswitch
+Xtrim0 t0 vref phase trim0 vdda vssa sar10_trimswitch
 
 * estimated wire loads, 0.2 fF/um
 * top plate, 1200 um through the array
@@ -75,9 +75,11 @@ Cw_t3 t3 vssa 25f
 Cw_t2 t2 vssa 22f
 Cw_t1 t1 vssa 21f
 Cw_t0 t0 vssa 21f
-* vin and vref along the slices, 500 um each
+* vin, vref and the gated rails along the slices, 500 um each
 Cw_vin vin vssa 100f
 Cw_vref vref vssa 100f
+Cw_vref_sw vref_sw vssa 100f
+Cw_gnd_sw gnd_sw vssa 100f
 * vcm to the reset pair, 200 um
 Cw_vcm vcm vssa 40f
 * switch timing lines, 300 um each
@@ -85,6 +87,7 @@ Cw_tgn tgn vssa 60f
 Cw_tgp tgp vssa 60f
 Cw_conv conv vssa 60f
 Cw_convb convb vssa 60f
+Cw_phase phase vssa 60f
 * logic lines, 150 um each
 Cw_smp smp vssa 30f
 Cw_top_rst top_rst vssa 30f

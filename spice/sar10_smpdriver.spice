@@ -1,6 +1,6 @@
 * sar10 sampling-switch timing driver, shared by every bottom-plate and trim slice
 
-.subckt sar10_smpdriver smp tgn tgp conv convb vdd vss
+.subckt sar10_smpdriver smp sign vref tgn tgp conv convb phase vref_sw gnd_sw vdd vss
 
 * delay chain, long channels
 * Four L=1u stages hold the transmission gates on for about 1 ns past the
@@ -36,10 +36,29 @@ XV2N conv tgn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XV1P conv_m s4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XV2P conv tgn conv_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* conv buffers, 18 slices
+* conv buffers, eleven slices and the trim phase
 XIVN convb conv vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XIVP convb conv vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XIDN convd convb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIDP convd convb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* gated rails of the bit 8 to 0 slices
+* Closed one and two stages after conv, so only once every transmission gate is open. Each is
+* four times the bit 8 switch, so the comparator's kick sees 20 to 40 ohm in common.
+XRBN railb conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 0.2 pF of rail gate within 0.3 ns
+XRBP railb conv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XRIN rail railb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRIP rail railb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XRAILP vref_sw railb vref vdd sg13_lv_pmos w=64u l=0.13u ng=8
+XRAILN gnd_sw rail vss vss sg13_lv_nmos w=32u l=0.13u ng=4
+
+* trim phase, conv with sign low and convb with sign high
+* The sign is static, so the trim slices need only a NAND of their bit and this line.
+XSBN signb sign vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSBP signb sign vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XPCN phase signb conv vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; seven NAND inputs and 60 um of wire
+XPCP phase sign conv vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPBN phase sign convb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XPBP phase signb convb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 .ends sar10_smpdriver

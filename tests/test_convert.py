@@ -1,5 +1,7 @@
 """Input checks of tools/convert.py, which run before any simulation."""
 
+import tomllib
+
 import pytest
 
 import convert
@@ -20,3 +22,14 @@ def test_bad_inputs_stop_with_a_clear_error(values, words):
     with pytest.raises(SystemExit) as stop:
         convert.checked_inputs(values)
     assert words in str(stop.value)
+
+
+def test_configuration_keeps_the_project_cells_and_layouts():
+    folder = convert.ROOT / "build/test_convert"
+    folder.mkdir(parents=True, exist_ok=True)
+    written = tomllib.loads(convert.write_configuration(folder, folder / "deck.spice").read_text())
+    project = tomllib.loads((convert.ROOT / "signoff/sar10.toml").read_text())
+    assert written["library"] == project["library"]
+    assert written["spice"] == project["spice"]
+    assert written.get("cell", []) == project.get("cell", [])
+    assert written["bench"] == [{"name": "convert_inputs", "deck": "build/test_convert/deck.spice"}]

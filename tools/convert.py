@@ -38,12 +38,15 @@ def toml_value(value):
 
 
 def write_configuration(folder, deck):
-    """A configuration with the project's cells and simulator options and one bench."""
+    """A configuration with the project's cells, their layouts and simulator options, and one bench."""
     project = tomllib.loads((ROOT / "signoff/sar10.toml").read_text())
     lines = ['include = "signoff/sar10.limits.toml"', 'name = "sar10_convert"']
     for table in ("library", "spice"):
         lines.append(f"[{table}]")
         lines += [f"{key} = {toml_value(value)}" for key, value in project[table].items()]
+    for cell in project.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     lines += ["[[bench]]", 'name = "convert_inputs"', f'deck = "{deck.relative_to(ROOT)}"']
     configuration = folder / "convert.toml"
     configuration.write_text("\n".join(lines) + "\n")

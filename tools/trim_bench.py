@@ -17,6 +17,8 @@ FIRST_SAMPLE_NS = 250
 PERIOD_NS = 1200
 READ_AFTER_NS = 1050
 STEP_AFTER_NS = 1002
+PAUSE_MARK = "paused for the trim code"
+DONE_MARK = "conversions after trim read"
 
 # tester inputs: the centre of code 307 before trim, four points 0.25 LSB apart after it
 TRIM_CODE_CENTRE = 307
@@ -39,6 +41,7 @@ def environment():
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vref": float(os.environ["SIGNOFF_VREF"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
         }
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this through signoff") from None
@@ -59,14 +62,41 @@ def source_text(path):
     return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
 
 
-def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0):
-    """A deck converting each input once, in order, and printing one 'result' line per conversion."""
+def read_time_ns(index):
+    return FIRST_SAMPLE_NS + index * PERIOD_NS + READ_AFTER_NS
+
+
+def result_lines(indices):
+    """Control lines printing one 'result' line for each conversion in indices."""
+    lines = [
+        "let half = v(vdda)[0]/2",
+        "let code = " + " + ".join(f"(v(data{bit}) gt half)*{1 << bit}" for bit in range(10)),
+    ]
+    for index in indices:
+        at = read_time_ns(index)
+        lines += [
+            f"meas tran code_now find code at={at}n",
+            # the measure interpolates between time points; a code is a whole number
+            "let code_now = floor(code_now + 0.5)",
+            f"meas tran valid_now find v(valid) at={at}n",
+            f'echo "result {index} $&code_now $&valid_now $&half"',
+            f'echo "code_{index + 1} = $&code_now"',
+        ]
+    return lines
+
+
+def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0, pause_after=None):
+    """A deck converting each input once, in order, and printing one 'result' line per conversion.
+
+    With pause_after, the run stops once that conversion is read, prints its results and
+    PAUSE_MARK, and waits in pipe mode for the rest (see PausedRun).
+    """
     points = [f"0 {inputs[0]:.6f}"]
     for index, level in enumerate(inputs[1:]):
         step = FIRST_SAMPLE_NS + index * PERIOD_NS + STEP_AFTER_NS
         points.append(f"{step}n {inputs[index]:.6f} {step + 1}n {level:.6f}")
-    read_times = [FIRST_SAMPLE_NS + index * PERIOD_NS + READ_AFTER_NS for index in range(len(inputs))]
-    stop = read_times[-1] + 10
+    stop = read_time_ns(len(inputs) - 1) + 10
+    read_now = range(len(inputs)) if pause_after is None else range(pause_after + 1)
 
     lines = [f"sar10 {title}", *header_lines, "", CORE_INSTANCE,
         source_text("spice/sar10_core.spice"),
@@ -80,23 +110,19 @@ def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0):
         "set xtrtol=7",
         "save v(vdda) v(valid) v(xcore.top) v(xcore.ref) "
         + " ".join(f"v(data{bit})" for bit in range(10)),
-        f"tran 2n {stop}n",
-        "let half = v(vdda)[0]/2",
-        "let code = " + " + ".join(f"(v(data{bit}) gt half)*{1 << bit}" for bit in range(10)),
+    ]
+    if pause_after is not None:
+        lines.append(f"stop when time > {read_time_ns(pause_after) + 10}n")
+    lines += [
+        f"tran 20n {stop}n",
         "let difference = v(xcore.top) - v(xcore.ref)",
         f"meas tran msb_difference find difference at={FIRST_SAMPLE_NS + 45}n",
         "let msb_difference_mv = msb_difference*1000",
         'echo "msb_difference $&msb_difference_mv"',
+        *result_lines(read_now),
     ]
-    for index, at in enumerate(read_times):
-        lines += [
-            f"meas tran code_now find code at={at}n",
-            # the measure interpolates between time points; a code is a whole number
-            "let code_now = floor(code_now + 0.5)",
-            f"meas tran valid_now find v(valid) at={at}n",
-            f'echo "result {index} $&code_now $&valid_now $&half"',
-            f'echo "code_{index + 1} = $&code_now"',
-        ]
+    if pause_after is not None:
+        lines.append(f'echo "{PAUSE_MARK}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -105,26 +131,91 @@ def signoff_includes(setup):
     return [f".include {setup['header']}", f".include {setup['netlist']}"]
 
 
-def run_ngspice(setup, name, text):
+def prepare_run(setup, name, text):
     folder = setup["folder"]
     deck = folder / f"{name}.spice"
     deck.write_text(text)
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True
-    )
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
-    for line in (result.stdout + result.stderr).splitlines():
+    return deck, dict(os.environ, PDK="ihp-sg13g2")
+
+
+def check_output(deck, output):
+    for line in output.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
             raise BenchError(f"ngspice reported an error on {deck}: {line.strip()}")
+
+
+def run_ngspice(setup, name, text):
+    deck, env = prepare_run(setup, name, text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=deck.parent, env=env, capture_output=True, text=True
+    )
+    (deck.parent / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
+    check_output(deck, result.stdout + result.stderr)
     return result.stdout
 
 
-def parse_results(output, count):
+class PausedRun:
+    """One ngspice process in pipe mode: a deck that stops part way, then commands that resume it.
+
+    The trim code is set between the conversion at trim zero and the checks in the same transient,
+    so a seed pays for one parse, one operating point and one reset.
+    """
+
+    def __init__(self, setup, name, text):
+        self.deck, env = prepare_run(setup, name, text)
+        self.log = self.deck.parent / f"{name}.log"
+        self.transcript = []
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck.name], cwd=self.deck.parent, env=env, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1,
+        )
+
+    def read_until(self, mark):
+        lines = []
+        for line in self.process.stdout:
+            lines.append(line)
+            if line.strip() == mark:
+                break
+        else:
+            self.close()
+            raise BenchError(f"ngspice stopped before printing {mark!r} on {self.deck}; see {self.log.name}")
+        output = "".join(lines)
+        self.transcript.append(output)
+        check_output(self.deck, output)
+        return output
+
+    def send(self, commands, mark):
+        self.process.stdin.write("\n".join([*commands, f'echo "{mark}"']) + "\n")
+        self.process.stdin.flush()
+        return self.read_until(mark)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        rest = self.process.stdout.read()
+        self.transcript.append(rest)
+        self.process.wait()
+        self.log.write_text("".join(self.transcript))
+        check_output(self.deck, rest)
+
+
+def trim_commands(sign, steps, vdd):
+    """Set the fixture's static trim sources to a new code while the run is paused."""
+    commands = [f"alter vtrim_sign dc={vdd * sign:g}"]
+    commands += [f"alter vtrim{bit} dc={vdd * (steps >> bit & 1):g}" for bit in range(7)]
+    return commands + ["delete all", "resume"]
+
+
+def parse_results(output, indices):
+    """Codes of the conversions in indices, from their 'result' lines."""
     codes = {}
     for line in output.splitlines():
         fields = line.split()
@@ -135,10 +226,10 @@ def parse_results(output, count):
             if code != int(code) or not 0 <= code < CODES:
                 raise BenchError(f"result {index} is not a code: {fields[2]}")
             codes[index] = int(code)
-    missing = [index for index in range(count) if index not in codes]
+    missing = [index for index in indices if index not in codes]
     if missing:
         raise BenchError(f"no result printed for conversion(s) {missing}")
-    return [codes[index] for index in range(count)]
+    return [codes[index] for index in indices]
 
 
 def parse_value(output, key):
@@ -161,40 +252,50 @@ def comparator_offset_mv(setup):
     return float(match.group(1))
 
 
-def production_trim(setup, figures):
-    """One conversion at trim code zero, then the trim code from tools/trim.py."""
+def trimmed_conversions(setup, name, checks, figures):
+    """One conversion at trim code zero, the trim code from tools/trim.py, then the checks.
+
+    All in one transient: the run pauses once the first code is read, the trim sources take the
+    new code during the next sampling phase, and the checks follow.
+    """
     vref = setup["vref"]
     vin = (TRIM_CODE_CENTRE + 0.5) * vref / CODES
-    output = run_ngspice(setup, "trim_zero", conversion_deck("conversion at trim code zero", [vin], signoff_includes(setup)))
-    (code,) = parse_results(output, 1)
+    inputs = [vin, *checks]
+    run = PausedRun(setup, name, conversion_deck(
+        "conversion at trim code zero, then after trim", inputs, signoff_includes(setup), pause_after=0))
+    try:
+        output = run.read_until(PAUSE_MARK)
+        (code,) = parse_results(output, [0])
 
-    offset = trim.offset_lsb([(vin, [code])], vref)
-    sign, steps = trim.trim_code(offset)
+        offset = trim.offset_lsb([(vin, [code])], vref)
+        sign, steps = trim.trim_code(offset)
 
-    # gain from the input to the comparator, from the MSB trial of the same run
-    gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - vin)
-    lsb_at_comparator_mv = gain * vref / CODES * 1000
+        # gain from the input to the comparator, from the MSB trial of the same run
+        gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - vin)
+        lsb_at_comparator_mv = gain * vref / CODES * 1000
+
+        indices = range(1, len(inputs))
+        output = run.send(trim_commands(sign, steps, setup["vdd"]) + result_lines(indices), DONE_MARK)
+        codes = parse_results(output, indices)
+    finally:
+        run.close()
 
     figures["offset_before_lsb"] = offset
     figures["converter_offset_mv"] = -offset * lsb_at_comparator_mv
     figures["lsb_at_comparator_mv"] = lsb_at_comparator_mv
     figures["trim_sign"] = sign
     figures["trim_code"] = steps
-    return sign, steps
+    return codes
 
 
 def trim_figures(setup):
     figures = {"comparator_offset_mv": comparator_offset_mv(setup)}
-    sign, steps = production_trim(setup, figures)
+    vref = setup["vref"]
+    checks = [(TRIM_CODE_CENTRE + 0.5 + shift) * vref / CODES for shift in CHECK_OFFSETS_LSB]
+    codes = trimmed_conversions(setup, "trim", checks, figures)
     figures["offset_tracking_mv"] = abs(figures["converter_offset_mv"] - figures["comparator_offset_mv"])
 
-    vref = setup["vref"]
-    inputs = [(TRIM_CODE_CENTRE + 0.5 + shift) * vref / CODES for shift in CHECK_OFFSETS_LSB]
-    output = run_ngspice(
-        setup, "trimmed", conversion_deck("conversions after trim", inputs, signoff_includes(setup), sign, steps)
-    )
-    codes = parse_results(output, len(inputs))
-    after = trim.offset_lsb([(vin, [code]) for vin, code in zip(inputs, codes)], vref)
+    after = trim.offset_lsb([(vin, [code]) for vin, code in zip(checks, codes)], vref)
     figures["offset_after_lsb"] = after
     figures["offset_after_abs_lsb"] = abs(after)
     return figures
@@ -202,15 +303,9 @@ def trim_figures(setup):
 
 def dc_trimmed_figures(setup):
     figures = {}
-    sign, steps = production_trim(setup, figures)
-
-    vref = setup["vref"]
     inputs = alternate(DC_INPUTS)
-    output = run_ngspice(
-        setup, "dc_trimmed", conversion_deck("16 DC inputs after trim", inputs, signoff_includes(setup), sign, steps)
-    )
-    codes = parse_results(output, len(inputs))
-    errors = [abs(code - trim.ideal_code(vin, vref)) for vin, code in zip(inputs, codes)]
+    codes = trimmed_conversions(setup, "dc_trimmed", inputs, figures)
+    errors = [abs(code - trim.ideal_code(vin, setup["vref"])) for vin, code in zip(inputs, codes)]
     figures["error_max_lsb"] = max(errors)
     return figures
 

@@ -1,0 +1,81 @@
+# CPU time of a conversion
+
+One conversion on transistors cost 52 s of CPU at tt_1p20V_25C in the first build, against the
+15 s that the sign-off budget needs. Every figure below comes from ngspice's `rusage all` on the
+same one-conversion deck (tools/trim_bench.py's deck writer, vin = 0.30 V, 250 ns of reset and one
+1.2 us conversion, schematic array, tt_1p20V_25C), and "CPU" is its total analysis time. Each
+attempt also gives its transient iterations, which do not depend on what else the machine is
+running.
+
+| run | MOS devices | accepted / rejected points | iterations | CPU |
+|---|---|---|---|---|
+| first build, reltol 1e-4, tran 2n | 516 | 2,722 / 721 | 11,744 | 52.5 s |
+| attempt 1: slimmer slices | 272 | 2,626 / 665 | 10,968 | 23.5 s |
+| attempt 2: reltol 1e-3, tran 20n (rejected) | 272 | 1,068 / 214 | 5,167 | 10.9 s |
+| attempt 3: tran 20n, reltol 1e-4 | 272 | 2,138 / 622 | 9,656 | 24.8 s (machine loaded) |
+| attempt 3 and the dummy-unit switch | 263 | | | |
+
+## Attempt 1: fewer devices
+
+Device evaluation was 83% of the time, and 446 of the 516 MOS devices sat in the switch slices.
+The bottom-plate slice lost its break-before-make loop (four feedback inverters and three-input
+gates). Its vref and ground switches now take a NAND2 and a NOR2 of conv and dac, whose slow edges
+are the ones that turn a switch on, so the two switches still never overlap. The trim slice lost
+its per-slice sign decode. The sampling driver makes one line, phase, which is conv with trim_sign
+low and convb with it high, and each trim slice is a NAND2 of its bit and phase driving its two
+switches. The dummy unit got a slice of its own (sar10_dummyswitch, a transmission gate, its
+dummies and a ground switch driven by conv), because it never connects to vref.
+
+The plan puts the static trim decode in the logic. We kept the phase line analog, because the
+logic has no edge between the sampling instant and the MSB decision. A trim level set by the logic
+at the sampling edge would race the top-plate release by about 0.1 ns, and a trim plate that
+moves before the top plate opens loses part of its charge.
+
+trim_range at tt_1p20V_25C after the change: covered 54.05 mV, largest step 0.51 LSB, no weight out
+of order (54.05 mV and 0.51 LSB before).
+
+## Attempt 2: looser tolerance (rejected)
+
+reltol 1e-3 with a 20 ns print step halved the CPU again, but it fails the proof. On eight inputs
+alternating low and high (convert's set), the codes moved by up to 4 LSB at ss_1p08V_m20C and
+2 LSB at ff_1p32V_85C against the same runs at reltol 1e-4, although the residue at the MSB
+decision moved by only 0.02 mV. Newton's tolerance at reltol 1e-3 is about 0.5 mV on the top
+plate, more than the sub-LSB residues of the last decisions. reltol 3e-4 moved five codes of eight
+by 1 LSB at ss, and trapezoidal integration at reltol 1e-4 moved six. Both are rejected.
+
+## Attempt 3: maximum step
+
+ngspice caps its internal step at the print step when that is the smaller, so `tran 2n` forced a
+point every 2 ns through the quiet half of each clock period. The whole-converter decks now print
+at 20 ns. On the eight inputs at ss_1p08V_m20C and ff_1p32V_85C the codes are identical to the
+2 ns runs, and the top-plate residue before each MSB decision differs by at most 0.026 mV
+(0.03 LSB at the comparator). Iterations fell by 12%.
+
+Sparse and KLU took the same iterations and the same CPU within 3%. A truncation-error
+tolerance of 15 instead of 7 (`set xtrtol=15`) cut iterations by 18% but moved codes by 1 LSB at
+every corner (five of eight at tt), so it is rejected with the other tolerances.
+
+## Attempt 4: one transient a trim seed
+
+The trim and dc_trimmed benches ran the conversion at trim code zero and the conversions after
+trim as two ngspice processes, so each seed paid twice for parsing (about 3 s), the operating point
+(about 1 s) and the 250 ns from reset to the first sample. tools/trim_bench.py now runs ngspice in
+pipe mode. The deck stops once the first code is read, tools/trim.py computes the trim code, the
+fixture's trim sources take it during the next sampling phase (`alter`), and the run resumes into
+the checks. The trim bench at tt_1p20V_25C trimmed seeds 1 and 2 (offsets of 2 and -1 LSB before
+trim) to an offset_after_abs_lsb of 0. A seed now costs 5.2 conversions of simulated time
+(250 ns, then five conversions) in one process, against 5.3 in two.
+
+## Attempt 5: gated rails for bits 8 to 0
+
+Only the MSB trial arrives with the edge that opens the top plate. Every other bit changes while
+conv is high, so its slice needs no gating of its own. Bits 8 to 0 now take an inverter of dac and
+their two switches, which go to a reference rail and a ground rail that sar10_smpdriver closes one
+and two stages after conv (64 um PMOS and 32 um NMOS, four times the bit 8 switches). The MSB keeps
+the gated NAND2 and NOR2 slice (sar10_msbswitch). While sampling, the ground switches of bits at
+zero tie those bottom plates together through the open ground rail, all at vin. Their switches have
+no break-before-make, so a bit that changes draws a short crowbar current from vref through the
+rails. The MOS count fell from 263 to 215.
+
+Run side by side on the same machine load (one-conversion deck, tt_1p20V_25C), attempt 3 with the
+dummy-unit switch took 9,656 iterations and 19.9 s, and this one 9,809 iterations and 18.4 s.
