@@ -1,7 +1,8 @@
 # sar10 builds and benches
 #
 #   make convert VIN="0.05 0.5 0.95"   convert a few DC inputs on transistors at typical, print the codes
-#   make test                          the unit tests, then the whole sign-off (signoff run)
+#   make test                          the unit tests, then the whole sign-off of both configurations
+#   make layout                        draw the capacitor array (build/layout/sar10_caparray.gds)
 #   make cosim                         the conversion logic as a d_cosim library for ngspice
 #   make caparray                      type out spice/sar10_caparray.spice again
 #   make bench BENCH=convert CORNER=tt_1p20V_25C   one bench at one corner, while designing
@@ -9,6 +10,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sar10.toml
+ARRAY_CONFIG := signoff/sar10_array.toml
 VIN ?= 0.05 0.5 0.95
 BENCH ?= convert
 CORNER ?= tt_1p20V_25C
@@ -18,8 +20,10 @@ CORNER ?= tt_1p20V_25C
 all: cosim
 
 include mk/cosim.mk
+include mk/layout.mk
+include mk/crossings.mk
 
-convert: cosim
+convert: cosim layout
 	$(PYTHON) tools/convert.py $(VIN)
 
 unit: cosim
@@ -31,6 +35,7 @@ build/caparray/sar10_caparray.spice: tools/write_caparray.py
 	$(PYTHON) tools/write_caparray.py $@
 
 signoff: cosim build/caparray/sar10_caparray.spice
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "signoff/pending, the open items:"
 	@cat signoff/pending
@@ -40,7 +45,7 @@ test: unit signoff
 caparray:
 	$(PYTHON) tools/write_caparray.py spice/sar10_caparray.spice
 
-bench: cosim
+bench: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean: cosim-clean

@@ -17,11 +17,18 @@ Vin vin_src 0 pwl(0 0.05 1252n 0.05 1253n 0.95 2452n 0.95 2453n 0.30 3652n 0.30 
 
 .control
 * The logic's d_cosim instance would make ngspice cut trtol from 7 to 1 for the whole circuit.
-* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept, as in
-* the block benches (doc/notes/whole-converter-run-time.md).
+* Its outputs are analog bridges with 100 ps edges, so the analog default of 7 is kept
+* (doc/notes/whole-converter-run-time.md).
 set xtrtol=7
 save v(vref_src) v(vdda) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 2n 9750n
+save v(vssa) v(vcm) v(vcm_src) v(top_rst) v(xcore.top) v(xcore.ref)
+save v(xcore.b9) v(xcore.b8) v(xcore.b7) v(xcore.b6) v(xcore.b5) v(xcore.b4) v(xcore.b3) v(xcore.b2)
+save v(xcore.b1) v(xcore.b0) v(xcore.bd) v(xcore.t6) v(xcore.t5) v(xcore.t4) v(xcore.t3) v(xcore.t2)
+save v(xcore.t1) v(xcore.t0)
+save v(vref) v(xcore.xreset.gate) v(xcore.xreset.lift) v(xcore.xreset.boot) v(xcore.xreset.well)
+save v(xcore.xreset.keep) v(xcore.xreset.rstb) v(xcore.xreset.late) v(xcore.xreset.hold)
+save v(xcore.xreset.stack) v(xcore.xreset.settle) v(xcore.xreset.mid)
+tran 20n 9750n
 
 let level = v(vdda)[0]
 let half = level/2
@@ -63,6 +70,99 @@ while n < 8
   let n = n + 1
 end
 echo "error_max_lsb = $&error_max_lsb"
+
+* excursions from the first sampling instant on
+meas tran first_sample when v(top_rst)=$&half fall=1
+meas tran top_min min v(xcore.top) from=$&first_sample
+let top_plate_min_v = top_min
+echo "top_plate_min_v = $&top_plate_min_v"
+let bottom_plate_max_v = 0
+foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0
+  let plate_max = -1
+  meas tran plate_max max v(xcore.$plate) from=$&first_sample
+  if plate_max > bottom_plate_max_v
+    let bottom_plate_max_v = plate_max
+    set highest_plate = $plate
+  end
+end
+echo "bottom_plate_max_v = $&bottom_plate_max_v"
+echo "highest bottom plate: $highest_plate"
+let bottom_plate_headroom_v = level - bottom_plate_max_v
+echo "bottom_plate_headroom_v = $&bottom_plate_headroom_v"
+
+* vcm pin against its source as each sampling phase ends
+* Read 1 ns before top_rst crosses half supply on its way down. The edge itself moves vcm, first
+* through the reset cell's gate capacitance and then by the switches' own injection, but that
+* lands on top and ref alike and is counted in the topreset bench's injection figure.
+let vcm_error_lsb = 0
+let vcm_edge_lsb = 0
+let n = 1
+while n <= 8
+  meas tran release_edge when v(top_rst)=$&half fall=$&n
+  let before_edge = release_edge - 1n
+  meas tran vcm_pin find v(vcm) at=$&before_edge
+  meas tran vcm_source find v(vcm_src) at=$&before_edge
+  meas tran vcm_pin_edge find v(vcm) at=$&release_edge
+  let error_now = abs(vcm_pin - vcm_source)/lsb
+  let edge_now = abs(vcm_pin_edge - vcm_source)/lsb
+  if error_now > vcm_error_lsb
+    let vcm_error_lsb = error_now
+  end
+  if edge_now > vcm_edge_lsb
+    let vcm_edge_lsb = edge_now
+  end
+  let n = n + 1
+end
+echo "vcm_edge_lsb = $&vcm_edge_lsb"
+echo "vcm_error_lsb = $&vcm_error_lsb"
+
+* voltage across every oxide and junction of the top-plate reset cell
+* Each device is listed as drain, gate, source and bulk. A PMOS bulk is its n-well, so the bulk to
+* vss pair is the well to substrate junction.
+let n_top = v(xcore.top)
+let n_ref = v(xcore.ref)
+let n_vcm = v(vcm)
+let n_vref = v(vref)
+let n_rst = v(top_rst)
+let n_vdd = v(vdda)
+let n_vss = v(vssa)
+let n_gate = v(xcore.xreset.gate)
+let n_lift = v(xcore.xreset.lift)
+let n_boot = v(xcore.xreset.boot)
+let n_well = v(xcore.xreset.well)
+let n_keep = v(xcore.xreset.keep)
+let n_rstb = v(xcore.xreset.rstb)
+let n_late = v(xcore.xreset.late)
+let n_hold = v(xcore.xreset.hold)
+let n_stack = v(xcore.xreset.stack)
+let n_settle = v(xcore.xreset.settle)
+let n_mid = v(xcore.xreset.mid)
+set stress_device = ( swt swr invn invp wvdd wlft dln dlp hn1 hn2 hp1 hp2 sen sep nbot pbot pcn kps kpd ptr ncas nrel )
+set stress_drain = ( top ref rstb rstb well well late late hold stack hold hold settle settle boot boot lift keep lift gate gate mid )
+set stress_gate = ( gate gate rst rst lift vdd rstb rstb rst late rst late late late hold hold settle rstb lift rstb vdd rstb )
+set stress_source = ( vcm vcm vss vdd vdd lift vss vdd stack vss vdd vdd vss vdd vss vref vcm vdd keep lift mid vss )
+set stress_bulk = ( vss vss vss vdd well well vss vdd vss vss vdd vdd vss vdd vss vdd vss vdd well well vss vss )
+let reset_stress_v = 0
+let k = 1
+while k <= 22
+  set terminal_d = n_$stress_drain[$&k]
+  set terminal_g = n_$stress_gate[$&k]
+  set terminal_s = n_$stress_source[$&k]
+  set terminal_b = n_$stress_bulk[$&k]
+  let across = vecmax(abs($terminal_g - $terminal_d))
+  let across = max(across, vecmax(abs($terminal_g - $terminal_s)))
+  let across = max(across, vecmax(abs($terminal_g - $terminal_b)))
+  let across = max(across, vecmax(abs($terminal_d - $terminal_b)))
+  let across = max(across, vecmax(abs($terminal_s - $terminal_b)))
+  let across = max(across, vecmax(abs($terminal_b - n_vss)))
+  if across > reset_stress_v
+    let reset_stress_v = across
+    set stress_worst = $stress_device[$&k]
+  end
+  let k = k + 1
+end
+echo "reset_stress_v = $&reset_stress_v"
+echo "most stressed reset device: $stress_worst"
 .endc
 
 .end

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 * clock and reset
 Vclk clk_src 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 119.5n 0 120.5n {vdd})
+Vrst rst_src 0 pwl(0 0 19.5n 0 20.5n {vdd})
 Rrst rst_src rst_n 50
 
 * next stages
@@ -60,7 +60,7 @@ let half = v(vdd)[0]/2
 meas tran smp_in_reset find v(smp) at=40n
 meas tran top_rst_in_reset find v(top_rst) at=40n
 meas tran cmp_clk_in_reset find v(cmp_clk) at=40n
-if smp_in_reset < 0.9*2*half or top_rst_in_reset < 0.9*2*half or cmp_clk_in_reset > 0.1*2*half
+if smp_in_reset > 0.1*2*half or top_rst_in_reset > 0.1*2*half or cmp_clk_in_reset > 0.1*2*half
   echo "logic outputs are not in the reset state before the first clk edge"
   let reset_state = reset_state_missing
 end

@@ -20,8 +20,8 @@ Rvin vin_src vin 500
 Vclk clk_src 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 Rclk clk_src clk 50
 
-* reset released at 120 ns
-Vrst rst_src 0 pwl(0 0 119.5n 0 120.5n {vdd})
+* reset released at 20 ns, so the first edge at 50 ns starts sampling
+Vrst rst_src 0 pwl(0 0 19.5n 0 20.5n {vdd})
 Rrst rst_src rst_n 50
 
 * static trim pins from trim_code (0 to 127) and trim_sign

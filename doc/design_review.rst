@@ -3,7 +3,9 @@ Plan review
 
 The plan was reviewed before the first transistor build by reviewers who had no part in it. This
 table keeps each finding, its fix and the bench or test that covers it. R1 to R9 come from the first
-review, and C1 to C3 from a second reading of the plan and the specification. Severity is high where
+review, C1 to C3 from a second reading of the plan and the specification, R10 to R17 from the review
+of the first transistor build, and R18 to R22 from the review of the plan for the drawn array, the
+model and the trim procedure. Severity is high where
 a binding row would fail, medium where a row could pass without holding, and low otherwise.
 
 .. list-table::
@@ -107,3 +109,90 @@ a binding row would fail, medium where a row could pass without holding, and low
        count of one. The count for production is to be chosen on the model with comparator noise over
        many seeds.
      - not built yet: the model does not exist, so the choice of count is on the pending list
+   * - R10
+     - One conversion cost 44 to 52 s of CPU at tt against 15 s, and the sign-off run 328 CPU-minutes,
+       near three hours on a 2-core CI machine.
+     - high
+     - Slimmer switch slices (516 to 263 MOS devices) and a 20 ns print step, so ngspice no longer
+       forces a point every 2 ns. A looser reltol was tried and rejected, because it moved codes at
+       ss and ff (doc/notes/conversion-cpu-time.md).
+     - the README's CPU table, from the CI run. The conversion_cpu_time row of signoff/pending holds
+       the figure while it is above 15 s.
+   * - R11
+     - The trim procedure takes tester readings that contradict each other (one code with a flipped
+       bit) and returns a trim code many LSB off.
+     - high
+     - Readings are checked against each other, within what noise allows, before a code is written.
+     - not built yet: trim_reading_checks in signoff/pending
+   * - R12
+     - The boosted reset gate follows the vcm line, which the top plate kicks at each sampling start.
+       It reached 1.74 V above ground at ss, and nothing checked the voltage across the boost
+       circuit's devices against the kit's 1.65 V.
+     - high
+     - The convert bench prints the largest voltage across any oxide or junction of the reset cell.
+     - convert at every corner, project row reset_gate_stress
+   * - R13
+     - At the MSB to MSB-1 step the next trial is set before the previous bit is cleared, so a bottom
+       plate overshot to 1.18 V with vdd at 1.08 V, and the top plate dipped to -0.08 V at the
+       sampling instant.
+     - medium
+     - Rows on the top-plate minimum (above -0.3 V) and on the highest bottom plate (below
+       vdd + 0.3 V).
+     - convert at every corner, project rows top_plate_min and bottom_plate_max
+   * - R14
+     - The top plate kicks the vcm line by 0.24 V through its 2 kohm source at each sampling start.
+     - medium
+     - The vcm error at the sampling instant is printed and held within 0.1 LSB. Crosstalk through a
+       shared vcm waits for the second channel.
+     - convert at every corner, project row vcm_error
+   * - R15
+     - The reset gate is not boosted during the first reset after power-up, so the first conversion
+       may start from a top plate that never reached vcm at ss, -20 C.
+     - medium
+     - A bench releases rst_n after a long reset and checks the first complete conversion.
+     - first_conversion at every corner, project row first_conversion
+   * - R16
+     - The trim procedure reads one DC input, so it resolves the offset only to whole LSB.
+     - medium
+     - Two inputs half an LSB apart, with a repeat count chosen on the model with noise.
+     - not built yet: trim_two_inputs and trim_repeat_count in signoff/pending
+   * - R17
+     - Nothing had measured how long extraction of the drawn array takes.
+     - medium
+     - DRC, LVS and extraction timed on a 64-unit and a 256-unit patch, capacitance only.
+     - doc/notes/array-check-times.md, and the CI run
+   * - R18
+     - A trim with four inputs 0.25 LSB apart and four checks costs 8 conversions a seed, 166
+       CPU-minutes for the whole run at 15 s a conversion.
+     - high
+     - The budget is counted in conversions for the whole of .ci/run. The production trim reads two
+       inputs (6 conversions a seed with the checks).
+     - the README's CPU table. The two-input trim is not built yet (trim_two_inputs in
+       signoff/pending); the trim bench still takes 5 conversions a seed.
+   * - R19
+     - signoff extracts the drawn array in each configuration and again under the layout fault, and
+       the manual's 2 to 3 minutes for 256 MIM units would make that 19 to 29 minutes each.
+     - high
+     - Patch timings scaled to the whole array and multiplied by the number of extractions, in a note,
+       before the array replaced the schematic.
+     - doc/notes/array-check-times.md
+   * - R20
+     - array_dnl at 0.5 LSB passes a layout with 0.4 LSB of systematic DNL, which leaves about 19% of
+       seeds over 0.5 LSB once mismatch adds to it.
+     - medium
+     - The drawn array's systematic DNL is held within 0.2 LSB.
+     - signoff/sar10_array.toml, project row array_dnl_budget
+   * - R21
+     - Dummy cells with a private midpoint leave 272 devices and 136 nets that the schematic lacks, and
+       the array's ground is not a port.
+     - medium
+     - Every plate and midpoint of a dummy cell is tied to vssa, a port of sar10_caparray, so LVS drops
+       them as shorted devices.
+     - LVS of the 64-unit patch (doc/notes/array-check-times.md) and of the array
+       (signoff/sar10_array.toml)
+   * - R22
+     - A fault planted in the model's own code does not show that the model takes its parameters from
+       block runs.
+     - medium
+     - The second circuit fault is a slip in a block that the model reads from, aimed at model_dynamic.
+     - not built yet: model_fault in signoff/pending

@@ -3,6 +3,9 @@
 // ends cycle 1 opens the top plate and applies the MSB trial. In cycles 2 to 11 the comparator
 // evaluates in the low half of clk, and each rising edge keeps or clears the bit under trial and
 // sets the next one. The edge that ends cycle 11 loads data, pulses valid and starts the next sample.
+// Reset holds smp and top_rst low with the counter at cycle 11, so the reset cell's boost capacitor
+// charges however long reset lasts, and the first edge after release starts a sample with a boosted
+// gate. That first edge loads no result and raises no valid.
 
 module sar10_ctrl (
     input  logic       clk,
@@ -24,6 +27,7 @@ module sar10_ctrl (
   logic [9:0] decided;
   logic       evaluate;
   logic       evaluate_held;
+  logic       started;
 
   // Bit under trial after this cycle's comparison. A ?: keeps an unknown cmp visible in
   // simulation, where an if would quietly clear the bit.
@@ -31,7 +35,7 @@ module sar10_ctrl (
 
   // Cycle counter
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) cycle <= 4'd0;
+    if (!rst_n) cycle <= LastCycle;
     else if (cycle == LastCycle) cycle <= 4'd0;
     else cycle <= cycle + 4'd1;
   end
@@ -39,8 +43,8 @@ module sar10_ctrl (
   // Sampling phase
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      smp      <= 1'b1;
-      top_rst  <= 1'b1;
+      smp      <= 1'b0;
+      top_rst  <= 1'b0;
       evaluate <= 1'b0;
     end else begin
       smp      <= (cycle == LastCycle) || (cycle == 4'd0);
@@ -56,17 +60,21 @@ module sar10_ctrl (
       dac   <= 10'd0;
       data  <= 10'd0;
       valid <= 1'b0;
+      started <= 1'b0;
     end else begin
       valid <= 1'b0;
+      started <= 1'b1;
 
       if (cycle == 4'd1) begin
         trial <= MsbTrial;
         dac   <= MsbTrial;
       end else if (cycle == LastCycle) begin
+        // The array keeps the final code through sampling, so the top plate stays near vcm
+        // while the reset switch closes. The slices let go of their plates when conv falls.
         trial <= 10'd0;
-        dac   <= 10'd0;
-        data  <= decided;
-        valid <= 1'b1;
+        dac   <= decided;
+        data  <= started ? decided : data;
+        valid <= started;
       end else if (cycle >= 4'd2) begin
         trial <= trial >> 1;
         dac   <= decided | (trial >> 1);

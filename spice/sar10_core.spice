@@ -10,7 +10,7 @@
 Xcmp ref top cmp_clk cmp vdda vssa sar10_comparator
 
 * top-plate reset pair and C(ref)
-Xreset top ref vcm top_rst vdda vssa sar10_topreset
+Xreset top ref vcm vref top_rst vdda vssa sar10_topreset
 
 * capacitor and trim array
 Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 vssa sar10_caparray
@@ -51,30 +51,32 @@ Xtrim1 t1 vref phase trim1 vdda vssa sar10_trimswitch
 Xtrim0 t0 vref phase trim0 vdda vssa sar10_trimswitch
 
 * estimated wire loads, 0.2 fF/um
-* top plate, 1200 um through the array
-Cw_top top vssa 240f
+* The drawn array's extraction holds its own wiring up to its port edge, so only the runs from
+* there to the blocks are estimated here.
+* top plate, 100 um to the comparator and the reset pair
+Cw_top top vssa 20f
 * comparator inputs, 100 um each
 Cw_ref ref vssa 20f
-* bottom plates, 3 um a unit plus 100 um to the slice
-Cw_b9 b9 vssa 327f
-Cw_b8 b8 vssa 174f
-Cw_b7 b7 vssa 97f
-Cw_b6 b6 vssa 58f
-Cw_b5 b5 vssa 39f
-Cw_b4 b4 vssa 30f
-Cw_b3 b3 vssa 25f
-Cw_b2 b2 vssa 22f
-Cw_b1 b1 vssa 21f
-Cw_b0 b0 vssa 21f
-Cw_bd bd vssa 21f
-* trim bottom plates
-Cw_t6 t6 vssa 58f
-Cw_t5 t5 vssa 39f
-Cw_t4 t4 vssa 30f
-Cw_t3 t3 vssa 25f
-Cw_t2 t2 vssa 22f
-Cw_t1 t1 vssa 21f
-Cw_t0 t0 vssa 21f
+* bottom plates, 100 um from the array to each slice
+Cw_b9 b9 vssa 20f
+Cw_b8 b8 vssa 20f
+Cw_b7 b7 vssa 20f
+Cw_b6 b6 vssa 20f
+Cw_b5 b5 vssa 20f
+Cw_b4 b4 vssa 20f
+Cw_b3 b3 vssa 20f
+Cw_b2 b2 vssa 20f
+Cw_b1 b1 vssa 20f
+Cw_b0 b0 vssa 20f
+Cw_bd bd vssa 20f
+* trim bottom plates, 100 um each
+Cw_t6 t6 vssa 20f
+Cw_t5 t5 vssa 20f
+Cw_t4 t4 vssa 20f
+Cw_t3 t3 vssa 20f
+Cw_t2 t2 vssa 20f
+Cw_t1 t1 vssa 20f
+Cw_t0 t0 vssa 20f
 * vin, vref and the gated rails along the slices, 500 um each
 Cw_vin vin vssa 100f
 Cw_vref vref vssa 100f

@@ -24,10 +24,10 @@ XSN bot ng vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 * series pair and the NOR rises through one, while both turn off through a single device.
 * That skew keeps the vref and ground switches from overlapping when dac changes, so the
 * slice needs no break-before-make loop of its own.
-XA1N pg conv a1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair, PMOS switch on in about 0.2 ns
-XA2N a1 dac vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XA1P pg conv vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; one device turns the PMOS switch off
-XA2P pg dac vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XA1N pg conv a1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; series pair, the MSB plate reaches vref before the ground rail closes
+XA2N a1 dac vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XA1P pg conv vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; one device turns the PMOS switch off
+XA2P pg dac vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XO1P o1 convb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; series pair, NMOS switch on in about 0.2 ns
 XO2P ng dac o1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XO1N ng convb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; one device turns the NMOS switch off

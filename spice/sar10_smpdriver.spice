@@ -43,12 +43,19 @@ XIDN convd convb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIDP convd convb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * gated rails of the bit 8 to 0 slices
-* Closed one and two stages after conv, so only once every transmission gate is open. Each is
-* four times the bit 8 switch, so the comparator's kick sees 20 to 40 ohm in common.
+* Closed after conv, so only once every transmission gate is open. Each is four times the bit 8
+* switch, so the comparator's kick sees 20 to 40 ohm in common. The ground rail closes three
+* stages after the reference rail, so the MSB plate reaches vref before bits 8 to 0 leave vin.
+* The other order takes the floating top plate, and the MSB plate with it, 0.25 V below ground
+* at ss (doc/notes/top-plate-dip-at-sampling.md).
 XRBN railb conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 0.2 pF of rail gate within 0.3 ns
 XRBP railb conv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XRIN rail railb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XRIP rail railb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XRD1N railc railb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; with XRD2 about 2 ns at ss
+XRD1P railc railb vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XRD2N raild railc vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XRD2P raild railc vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XRIN rail raild vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRIP rail raild vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XRAILP vref_sw railb vref vdd sg13_lv_pmos w=64u l=0.13u ng=8
 XRAILN gnd_sw rail vss vss sg13_lv_nmos w=32u l=0.13u ng=4
 

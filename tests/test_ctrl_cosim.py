@@ -53,11 +53,11 @@ def test_two_conversions(library, corner):
     assert result["data_code_second"] == 346, log
 
     # reset state before the first clk edge
-    assert result["smp_in_reset"] > 0.9 * 1.08, log
-    assert result["top_rst_in_reset"] > 0.9 * 1.08, log
+    assert result["smp_in_reset"] < 0.1, log
+    assert result["top_rst_in_reset"] < 0.1, log
     assert result["cmp_clk_in_reset"] < 0.1, log
 
-    # cycle timing, clk rising at 50 ns + k 100 ns and reset released at 120 ns
+    # cycle timing, clk rising at 50 ns + k 100 ns and reset released at 20 ns
     assert near(result["top_rst_fall_ns"], 250), log
     assert near(result["smp_fall_ns"], 250), log
     assert near(result["cmp_clk_first_ns"], 300), log

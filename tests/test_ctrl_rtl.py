@@ -11,7 +11,7 @@ RTL = ROOT / "rtl" / "sar10_ctrl.sv"
 COSIM_RTL = ROOT / "rtl" / "sar10_ctrl_cosim.sv"
 BENCH = ROOT / "tests" / "cases" / "ctrl_tb.sv"
 
-# 11 conversions from cycle 0, one from cycle 1, the reset case and its conversion
+# 12 conversions from cycle 0, the reset case and its conversion
 MIN_CHECKS = 300
 
 
@@ -85,7 +85,13 @@ def test_verilator_bench_passes(tmp_path):
     # sampling one cycle short
     ("smp      <= (cycle == LastCycle) || (cycle == 4'd0);", "smp      <= (cycle == LastCycle);"),
     # data loaded before the last decision
-    ("        data  <= decided;\n", "        data  <= dac;\n"),
+    ("data  <= started ? decided : data;", "data  <= started ? dac : data;"),
+    # reset holding the top plate and the transmission gates closed, so the boost never charges
+    ("smp      <= 1'b0;\n      top_rst  <= 1'b0;", "smp      <= 1'b1;\n      top_rst  <= 1'b1;"),
+    # a result flagged at the first edge after reset
+    ("valid <= started;", "valid <= 1'b1;"),
+    # the array cleared as sampling starts, before the reset switch holds the top plate
+    ("dac   <= decided;\n        data", "dac   <= 10'd0;\n        data"),
 ])
 def test_bench_catches_planted_error(tmp_path, old, new):
     log = run_icarus(planted(tmp_path, old, new), tmp_path)

@@ -13,7 +13,7 @@ PATCHES = sorted((ROOT / "tests/faults").glob("*.patch"))
 @pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
 def test_fault_patch_applies_to_a_copy(patch, tmp_path):
     assert patch.read_text().splitlines()[0].startswith("deliberate test bug")
-    for folder in ("spice", "bench", "rtl", "tools"):
+    for folder in ("spice", "bench", "rtl", "tools", "layout"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)

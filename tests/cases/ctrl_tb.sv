@@ -59,9 +59,9 @@ module ctrl_tb;
     $display("ERROR %t: %s", $realtime, message);
   endfunction
 
+  // Trial pattern in cycles 2 to 11; while sampling the array still holds the last result
   function automatic logic [9:0] trial_level(input int code, input int cycle);
     int bit_index;
-    if (cycle < 2) return 10'd0;
     bit_index = 11 - cycle;
     return 10'((code >> (bit_index + 1) << (bit_index + 1)) | (1 << bit_index));
   endfunction
@@ -88,10 +88,10 @@ module ctrl_tb;
     @(posedge clk);
     #25;
     expect_state("high", cycle, in_sampling, 1'b0, (cycle == 0) && !first,
-                 trial_level(code, cycle), last_data);
+                 in_sampling ? last_data : trial_level(code, cycle), last_data);
     #50;
     expect_state("low", cycle, in_sampling, evaluating, (cycle == 0) && !first,
-                 trial_level(code, cycle), last_data);
+                 in_sampling ? last_data : trial_level(code, cycle), last_data);
   endtask
 
   // Back-to-back conversions from a known start
@@ -100,7 +100,7 @@ module ctrl_tb;
     last_data = start_data;
     for (int conversion = 0; conversion < count; conversion++) begin
       input_code = codes[conversion];
-      for (int cycle = (conversion == 0) ? 1 : 0; cycle < 12; cycle++)
+      for (int cycle = 0; cycle < 12; cycle++)
         run_cycle(cycle, codes[conversion], last_data, conversion == 0);
       last_data = 10'(codes[conversion]);
     end
@@ -109,7 +109,7 @@ module ctrl_tb;
 
   task automatic expect_reset_state(input string when);
     checks++;
-    if (smp !== 1'b1 || top_rst !== 1'b1 || cmp_clk !== 1'b0 || valid !== 1'b0
+    if (smp !== 1'b0 || top_rst !== 1'b0 || cmp_clk !== 1'b0 || valid !== 1'b0
         || dac !== 10'd0 || data !== 10'd0)
       fail($sformatf("%s: smp %b top_rst %b cmp_clk %b valid %b dac %b data %b", when, smp,
                      top_rst, cmp_clk, valid, dac, data));
@@ -127,12 +127,10 @@ module ctrl_tb;
     #119;
     expect_reset_state("at release");
 
-    // Release between clk edges
+    // Release between clk edges; the first edge after it starts cycle 0
     rst_n = 1'b1;
-
-    // First cycle 0 ends at the edge after release
     #5;
-    expect_state("low", 0, 1'b1, 1'b0, 1'b0, 10'd0, 10'd0);
+    expect_reset_state("released, before the first edge");
     convert_all(Conversions, 10'd0);
 
     // Reset in the middle of a comparator pulse

@@ -1,0 +1,18 @@
+# Drawn capacitor array: written under build/ and never committed
+
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/layout/sar10_caparray.gds
+
+.PHONY: layout
+
+# The script takes a second, so it always runs, and a planted fault in it always lands.
+layout:
+	$(PYTHON_EXE) layout/sar10_array.py $(LAYOUT_GDS)
+
+# sign-off reads the drawn array
+signoff: layout
+
+# picture for the documents, committed
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) layout/sar10_array_png.py $(LAYOUT_GDS) doc/sar10_array_layout.png
