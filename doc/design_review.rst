@@ -129,7 +129,9 @@ a binding row would fail, medium where a row could pass without holding, and low
        It reached 1.74 V above ground at ss, and nothing checked the voltage across the boost
        circuit's devices against the kit's 1.65 V.
      - high
-     - The convert bench prints the largest voltage across any oxide or junction of the reset cell.
+     - The boost capacitor holds vcm and its lower plate is driven to vref, so the gate sits near
+       vcm + vref and no longer follows the vcm line (doc/notes/topreset-gate-stress.md). The convert
+       bench prints the largest voltage across any oxide or junction of the reset cell.
      - convert at every corner, project row reset_gate_stress
    * - R13
      - At the MSB to MSB-1 step the next trial is set before the previous bit is cleared, so a bottom
@@ -137,20 +139,25 @@ a binding row would fail, medium where a row could pass without holding, and low
        sampling instant.
      - medium
      - Rows on the top-plate minimum (above -0.3 V) and on the highest bottom plate (below
-       vdd + 0.3 V).
+       vdd + 0.3 V). The logic keeps the final code through sampling and the ground rail of bits 8
+       to 0 closes after the MSB plate rises, because the faster slices took the top plate to
+       -0.375 V (doc/notes/top-plate-dip-at-sampling.md).
      - convert at every corner, project rows top_plate_min and bottom_plate_max
    * - R14
      - The top plate kicks the vcm line by 0.24 V through its 2 kohm source at each sampling start.
      - medium
      - The vcm error at the sampling instant is printed and held within 0.1 LSB. Crosstalk through a
        shared vcm waits for the second channel.
-     - convert at every corner, project row vcm_error
+     - convert at every corner, project row vcm_error, open at ss with the extracted array
+       (0.114 LSB, signoff/pending and doc/notes/sampling-loop-extracted.md)
    * - R15
      - The reset gate is not boosted during the first reset after power-up, so the first conversion
        may start from a top plate that never reached vcm at ss, -20 C.
      - medium
-     - A bench releases rst_n after a long reset and checks the first complete conversion.
-     - first_conversion at every corner, project row first_conversion
+     - The logic resets with the reset switch open, so the boost capacitor charges through reset, and
+       a bench releases rst_n after a long reset and checks the first complete conversion
+       (doc/notes/first-conversion-after-power-up.md).
+     - first_conversion at every corner, project row first_conversion, and tests/test_ctrl_rtl.py
    * - R16
      - The trim procedure reads one DC input, so it resolves the offset only to whole LSB.
      - medium
@@ -181,7 +188,7 @@ a binding row would fail, medium where a row could pass without holding, and low
        seeds over 0.5 LSB once mismatch adds to it.
      - medium
      - The drawn array's systematic DNL is held within 0.2 LSB.
-     - signoff/sar10_array.toml, project row array_dnl_budget
+     - signoff/sar10_array.toml, project row array_dnl_systematic
    * - R21
      - Dummy cells with a private midpoint leave 272 devices and 136 nets that the schematic lacks, and
        the array's ground is not a port.

@@ -64,3 +64,13 @@ extracted by signoff with parasitics = "c" and has DNL and parasitic figures fro
 The first row and the drawn variant come from `signoff run signoff/sar10_array.toml`, the others
 from the same checks on a variant layout outside the tree. The converter has not yet been run with
 the new extraction, so its run time and fill-in are not measured.
+
+## What the converter pays for the extracted array
+
+One conversion (tools/trim_bench.py's one-conversion deck, tt_1p20V_25C, `rusage all`) took 18.4 s
+of CPU with the schematic array and 32.1 s with this extraction: 31,139 matrix non-zeros against
+16,974, fill-in 3,028 against 596, load time 20.1 s against 13.6 s and factor time 7.1 s against
+1.4 s. Removing the remaining mid-to-mid capacitors from a copy of the extracted netlist brought
+the fill-in back to 598 but the run only to 29.5 s, and dropping every capacitor under 0.05 fF as
+well changed nothing. KLU in place of Sparse took 30.1 s. The extra cost is the extracted network
+itself (2,450 devices, 272 of them the shorted dummies, and 6,669 capacitors), not the column chains.

@@ -12,8 +12,12 @@ running.
 | first build, reltol 1e-4, tran 2n | 516 | 2,722 / 721 | 11,744 | 52.5 s |
 | attempt 1: slimmer slices | 272 | 2,626 / 665 | 10,968 | 23.5 s |
 | attempt 2: reltol 1e-3, tran 20n (rejected) | 272 | 1,068 / 214 | 5,167 | 10.9 s |
-| attempt 3: tran 20n, reltol 1e-4 | 272 | 2,138 / 622 | 9,656 | 24.8 s (machine loaded) |
-| attempt 3 and the dummy-unit switch | 263 | | | |
+| attempt 3: tran 20n, and the dummy-unit switch | 263 | 2,138 / 622 | 9,656 | 19.9 s |
+| attempt 5: gated rails for bits 8 to 0 | 215 | 2,194 / 636 | 9,809 | 18.4 s |
+| attempt 5 with the extracted array | 215 | 2,300 / 683 | 10,277 | 32.1 s |
+
+Attempts 3 and 5 were run side by side on the same machine load. Attempt 4 changes only the trim
+benches. The ground-rail delay of top-plate-dip-at-sampling.md added four devices after these runs.
 
 ## Attempt 1: fewer devices
 
@@ -79,3 +83,11 @@ rails. The MOS count fell from 263 to 215.
 
 Run side by side on the same machine load (one-conversion deck, tt_1p20V_25C), attempt 3 with the
 dummy-unit switch took 9,656 iterations and 19.9 s, and this one 9,809 iterations and 18.4 s.
+
+## The extracted array
+
+With the drawn array extracted into the converter, the one-conversion deck at tt_1p20V_25C took
+32.1 s against 18.4 s with the schematic array, measured side by side. The matrix has twice the
+non-zeros, and load and factor time both grew (array-midpoint-coupling.md). That puts a conversion
+near 30 s, twice the budget, and the sign-off run well past 150 CPU-minutes; the figures of the
+CI run stand in the README.

@@ -1,0 +1,24 @@
+# Sampling loop too slow with the extracted array
+
+The first sign-off run with the drawn array extracted into the converter (`signoff run
+signoff/sar10.toml`) missed the vcm_error row at ss_1p08V_m20C: the vcm pin stood 0.114 LSB off
+its source 1 ns before the sampling instant, against 0.1 LSB. The error alternated in sign from one
+conversion to the next, as the input stepped up and down, so it was the tail of the sampling loop
+and not a fixed offset.
+
+The loop runs from the input source (500 ohm) through the transmission gates, the array and the
+reset switch to the vcm source (2 kohm). The transmission gates were sized for the plan's 3.24 pF
+array, and each gives its bit the same time constant, so together they act as about 2.5 kohm at ss,
+1.08 V, -20 C. The extracted array is 4.3 pF at cap wcs, and the reset switch of the vref-boosted
+cell is 0.42 kohm there, so the loop's time constant was about 23 ns against the plan's 20 ns, and
+200 ns of sampling left about 1e-4 of a 0.9 V step.
+
+We tried every transmission gate of bits 9 to 3 twice as wide (24 um on the MSB, 0.4 um on bit 3)
+and the driver's gate buffers twice as strong, which should bring the loop to about 18 ns. The vcm
+error came down to 0.084 LSB at ss_1p08V_m20C, but every code of the convert bench rose by 2 to
+3 LSB at all three corners (convert, extracted array), so converts_typical and
+converts_every_corner failed at trim code zero. The residue before the MSB decision moved by only
+0.11 mV, so the new offset arises during the decisions, most likely through the larger gate overlap
+of the off transmission gates on the bottom plates, which the comparator's kick reaches. The change
+was taken back. The vcm_error row stays open at 0.114 LSB at ss in signoff/pending until the
+transmission gates and the kick are sized together.
