@@ -12,9 +12,14 @@ We set rshunt to 1e12 ohm. The operating point then converges in seconds. A node
 0.5 pA through it, which moves the 3.9 pF top plate by 0.15 uV in a 1.2 us conversion, far below the
 0.05 LSB that the shunt may cost.
 
-With the drawn array extracted into the converter and the logic holding the reset switch open
-through reset, the operating point failed again at one mismatch sample (trim bench, ss_1p08V_m20C,
-sample 12): gmin and source stepping both failed. The extracted array adds thousands of nodes that
-reach DC only through the shunt. With rshunt at 1e11 ohm the same deck found its operating point
-at once. The leak is then 5 pA at 0.5 V, 1.3 uV on the top plate over a conversion, still far
-below the 0.05 LSB that the shunt may cost.
+With the drawn array extracted into the converter the operating point failed again at one mismatch
+sample (trim bench, ss_1p08V_m20C, sample 12): gmin and source stepping both failed, with NaN on
+every node. A nodeset on top and ref, more gmin steps and more source steps did not help. With
+rshunt at 5e11, 3e11, 2e11 or 1e11 ohm the same deck found its operating point at once.
+
+The shunt costs more than the top plate's own leak, because every one of the 1,089 series
+midpoints has one too. A midpoint near 0.7 V leaks 1.4 pA at 5e11 ohm, and about half of that
+comes out of the top plate, so together they move the 4.8 pF top plate by about 0.15 mV, 0.2 LSB,
+over a conversion, twice what 1e12 ohm gave. A run at 1e11 ohm showed it: make crossings read the
+first conversion after power-up 2 LSB high at every crossing (923 against 921), where 1e12 ohm had
+read 921. We use 5e11 ohm, the largest value that converged.

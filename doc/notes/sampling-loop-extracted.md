@@ -20,5 +20,8 @@ error came down to 0.084 LSB at ss_1p08V_m20C, but every code of the convert ben
 converts_every_corner failed at trim code zero. The residue before the MSB decision moved by only
 0.11 mV, so the new offset arises during the decisions, most likely through the larger gate overlap
 of the off transmission gates on the bottom plates, which the comparator's kick reaches. The change
-was taken back. The vcm_error row stays open at 0.114 LSB at ss in signoff/pending until the
-transmission gates and the kick are sized together.
+was taken back. A second try with the wider transmission gates and the driver's buffers as they
+were gave the same codes at tt_1p20V_25C (51 read as 53, 972 as 974, vcm error 0.040 LSB), so the
+offset comes with the gates themselves, not with the faster gate edges. The vcm_error row stays
+open at 0.114 LSB at ss in signoff/pending until the transmission gates and the kick are sized
+together.
