@@ -2,8 +2,9 @@
 """DNL and top-plate figures of the drawn array from the array bench's capacitance readings."""
 
 import math
-import os
 import sys
+
+import run_log
 
 BITS = [f"b{bit}" for bit in range(10)]
 PLATES = BITS + ["bd"] + [f"t{bit}" for bit in range(7)]
@@ -71,25 +72,7 @@ def analyse(readings):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: array_dnl.py [RUN_LOG]", file=sys.stderr)
-        return 2
-    if len(argv) == 2:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-    else:
-        print("array_dnl.py: give a run log or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        with open(path) as log:
-            figures = analyse(parse(log.read()))
-    except (OSError, ReadingError) as error:
-        print(f"array_dnl.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_log.post_main(argv, lambda text: analyse(parse(text)), ReadingError)
 
 
 if __name__ == "__main__":

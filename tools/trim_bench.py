@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import run_log
 import trim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -320,8 +321,7 @@ def main(argv):
     except (BenchError, trim.TesterDataError, OSError) as error:
         print(f"trim_bench.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    run_log.print_figures(figures)
     return 0
 
 

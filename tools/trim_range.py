@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Trim reach, weights and steps at the comparator from the trim_range bench's readings."""
 
-import os
 import sys
+
+import run_log
 
 WEIGHTS = 7
 FULL_CODE = 2**WEIGHTS - 1
@@ -92,25 +93,7 @@ def analyse(readings):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print("usage: trim_range.py [RUN_LOG]", file=sys.stderr)
-        return 2
-    if len(argv) == 2:
-        path = argv[1]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-    else:
-        print("trim_range.py: give a run log or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        with open(path) as log:
-            figures = analyse(parse(log.read()))
-    except (OSError, ReadingError) as error:
-        print(f"trim_range.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_log.post_main(argv, lambda text: analyse(parse(text)), ReadingError)
 
 
 if __name__ == "__main__":

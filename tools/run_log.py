@@ -1,0 +1,32 @@
+"""Entry point shared by the post scripts that read a bench's run log and print its figures."""
+
+import os
+import sys
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def post_main(argv, analyse_text, errors):
+    """Read the log named in argv, or run.log in $SIGNOFF_DIR, and print the figures of analyse_text."""
+    script = os.path.basename(argv[0])
+    if len(argv) > 2:
+        print(f"usage: {script} [RUN_LOG]", file=sys.stderr)
+        return 2
+    if len(argv) == 2:
+        path = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    else:
+        print(f"{script}: give a run log or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        with open(path) as log:
+            figures = analyse_text(log.read())
+    except (OSError, errors) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
