@@ -6,8 +6,9 @@ The sign-off corners pair slow transistors with a low supply, cold and slow pass
 ones with a high supply, heat and fast passives. Here each block's shortest bench runs once,
 outside CI, at the slow and cold corner and at the crossings that the specification's ranges
 also allow: fast transistors hot at the low supply, and each transistor corner against the other
-end of the passives. Every figure is from the schematic (transistors with estimated wire loads),
-made by `signoff sim bench/crossings.toml BENCH --corner CORNER`.
+end of the passives. Every figure is from transistors with estimated wire loads, and the
+whole-converter bench takes the drawn array as extracted, all made by
+`signoff sim bench/crossings.toml BENCH --corner CORNER`.
 
 | corner | transistors | vdd (V) | temperature (C) | res and cap |
 |---|---|---|---|---|
@@ -20,74 +21,67 @@ made by `signoff sim bench/crossings.toml BENCH --corner CORNER`.
 
 | figure | ss_1p08V_m20C | ff_1p08V_85C | ff_1p32V_85C_capwcs | ss_1p08V_m20C_capbcs |
 |---|---|---|---|---|
-| decision time at 0.42 mV overdrive (decision_ns, ns) | 5.338 | 3.423 | 2.298 | 5.338 |
-| energy a decision (energy_fj, fJ) | 145.3 | 195.2 | 341.9 | 145.3 |
+| decision time at 0.42 mV overdrive (decision_ns, ns) | 5.341 | 3.404 | 2.298 | 5.341 |
+| energy a decision (energy_fj, fJ) | 145.1 | 194.9 | 341.8 | 145.1 |
 
 | corner | row | result |
 |---|---|---|
-| ss_1p08V_m20C | decision_time | met on the schematic: 5.33754 ns (at most 20) at ss_1p08V_m20C |
-| ff_1p08V_85C | decision_time | met on the schematic: 3.42322 ns (at most 20) at ff_1p08V_85C |
-| ff_1p32V_85C_capwcs | decision_time | met on the schematic: 2.29805 ns (at most 20) at ff_1p32V_85C_capwcs |
-| ss_1p08V_m20C_capbcs | decision_time | met on the schematic: 5.33754 ns (at most 20) at ss_1p08V_m20C_capbcs |
+| ss_1p08V_m20C | decision_time | met on the schematic: 5.34051 ns (at most 20) at ss_1p08V_m20C |
+| ff_1p08V_85C | decision_time | met on the schematic: 3.40374 ns (at most 20) at ff_1p08V_85C |
+| ff_1p32V_85C_capwcs | decision_time | met on the schematic: 2.29811 ns (at most 20) at ff_1p32V_85C_capwcs |
+| ss_1p08V_m20C_capbcs | decision_time | met on the schematic: 5.34051 ns (at most 20) at ss_1p08V_m20C_capbcs |
 
 ## comparator: comparator_noise
 
 | figure | ss_1p08V_m20C | ff_1p08V_85C | ff_1p32V_85C_capwcs | ss_1p08V_m20C_capbcs |
 |---|---|---|---|---|
-| input noise, .noise estimate (noise_uv_rms, uV rms) | 171.4 | 245.5 | 218.7 | 171.4 |
-| integration phase (integration_ns, ns) | 3.927 | 2.468 | 1.874 | 3.927 |
+| input noise, .noise estimate (noise_uv_rms, uV rms) | 162.2 | 245.5 | 218.7 | 162.2 |
+| integration phase (integration_ns, ns) | 4.028 | 2.468 | 1.874 | 4.028 |
 
 | corner | row | result |
 |---|---|---|
-| ss_1p08V_m20C | comparator_noise_budget | met on the schematic: 171.363 uV (at most 250) at ss_1p08V_m20C |
+| ss_1p08V_m20C | comparator_noise_budget | met on the schematic: 162.226 uV (at most 250) at ss_1p08V_m20C |
 | ff_1p08V_85C | comparator_noise_budget | met on the schematic: 245.514 uV (at most 250) at ff_1p08V_85C |
 | ff_1p32V_85C_capwcs | comparator_noise_budget | met on the schematic: 218.663 uV (at most 250) at ff_1p32V_85C_capwcs |
-| ss_1p08V_m20C_capbcs | comparator_noise_budget | met on the schematic: 171.363 uV (at most 250) at ss_1p08V_m20C_capbcs |
+| ss_1p08V_m20C_capbcs | comparator_noise_budget | met on the schematic: 162.226 uV (at most 250) at ss_1p08V_m20C_capbcs |
 
 ## top-plate reset: topreset
 
 | figure | ss_1p08V_m20C | ff_1p08V_85C | ff_1p32V_85C_capwcs | ss_1p08V_m20C_capbcs |
 |---|---|---|---|---|
-| reset switch on-resistance (ron_kohm, kohm) | 0.4235 | 0.3667 | 0.3232 | 0.4563 |
-| top-plate droop over a conversion, 0.24 mV budget when hot (droop_mv, mV) | 1.02e-04 | 0.1175 | 0.1125 | 1.32e-04 |
-| injection left between top and ref (injection_mv, mV) | -0.005007 | 0.009074 | -0.005864 | 0.008062 |
+| reset switch on-resistance (ron_kohm, kohm) | 0.418 | 0.3642 | 0.3196 | 0.4528 |
+| top-plate droop over a conversion, 0.24 mV budget when hot (droop_mv, mV) | 1.52e-04 | 0.08556 | 0.09122 | 2.03e-04 |
+| injection left between top and ref (injection_mv, mV) | -0.007125 | 0.01167 | -0.008366 | 0.01035 |
 | boosted gate (gate_on_v, V) | 1.419 | 1.369 | 1.418 | 1.403 |
 | largest voltage across an oxide or junction (reset_stress_v, V) | 1.524 | 1.433 | 1.494 | 1.509 |
 
 | corner | row | result |
 |---|---|---|
-| ss_1p08V_m20C | reset_on_resistance | met on the schematic: 0.423454 kohm (at most 0.8) at ss_1p08V_m20C |
-| ss_1p08V_m20C | reset_cell_stress | met on the schematic: 1.52402 V (at most 1.65) at ss_1p08V_m20C |
-| ff_1p08V_85C | reset_on_resistance | met on the schematic: 0.366717 kohm (at most 0.8) at ff_1p08V_85C |
+| ss_1p08V_m20C | reset_on_resistance | met on the schematic: 0.417957 kohm (at most 0.8) at ss_1p08V_m20C |
+| ss_1p08V_m20C | reset_cell_stress | met on the schematic: 1.52403 V (at most 1.65) at ss_1p08V_m20C |
+| ff_1p08V_85C | reset_on_resistance | met on the schematic: 0.364207 kohm (at most 0.8) at ff_1p08V_85C |
 | ff_1p08V_85C | reset_cell_stress | met on the schematic: 1.43311 V (at most 1.65) at ff_1p08V_85C |
-| ff_1p32V_85C_capwcs | reset_on_resistance | met on the schematic: 0.323229 kohm (at most 0.8) at ff_1p32V_85C_capwcs |
-| ff_1p32V_85C_capwcs | reset_cell_stress | met on the schematic: 1.49447 V (at most 1.65) at ff_1p32V_85C_capwcs |
-| ss_1p08V_m20C_capbcs | reset_on_resistance | met on the schematic: 0.456289 kohm (at most 0.8) at ss_1p08V_m20C_capbcs |
-| ss_1p08V_m20C_capbcs | reset_cell_stress | met on the schematic: 1.50878 V (at most 1.65) at ss_1p08V_m20C_capbcs |
+| ff_1p32V_85C_capwcs | reset_on_resistance | met on the schematic: 0.319558 kohm (at most 0.8) at ff_1p32V_85C_capwcs |
+| ff_1p32V_85C_capwcs | reset_cell_stress | met on the schematic: 1.49448 V (at most 1.65) at ff_1p32V_85C_capwcs |
+| ss_1p08V_m20C_capbcs | reset_on_resistance | met on the schematic: 0.45282 kohm (at most 0.8) at ss_1p08V_m20C_capbcs |
+| ss_1p08V_m20C_capbcs | reset_cell_stress | met on the schematic: 1.50876 V (at most 1.65) at ss_1p08V_m20C_capbcs |
 
 ## whole converter: first_conversion
 
 | figure | ss_1p08V_m20C | ff_1p08V_85C | ff_1p32V_85C_capwcs | ss_1p08V_m20C_capbcs |
 |---|---|---|---|---|
-| code error of the first conversion (error_lsb, LSB) | 258 | 0 | 1 | 255 |
-| first code (ideal 921) (code_first) | 663 | 921 | 920 | 666 |
-| reset gate before the first release (gate_first_v, V) | 0.9716 | 1.016 | 1.183 | 0.9663 |
-| top minus ref at the first sampling instant (first_sample_offset_mv, mV) | 221.5 | 0.04535 | 0.06644 | 215.5 |
+| code error of the first conversion (error_lsb, LSB) | 0 | 0 | 0 | 0 |
+| first code (ideal 921) (code_first) | 921 | 921 | 921 | 921 |
+| reset gate before the first release (gate_first_v, V) | 1.423 | 1.372 | 1.419 | 1.408 |
+| top minus ref at the first sampling instant (first_sample_offset_mv, mV) | 0.04409 | 0.04389 | 0.04797 | 0.0439 |
 
 | corner | row | result |
 |---|---|---|
-| ss_1p08V_m20C | run | failed: signoff sim exited with 1 |
-| ss_1p08V_m20C | first_conversion | missed on the schematic: 258 LSB (at most 2) at ss_1p08V_m20C |
+| ss_1p08V_m20C | first_conversion | met on the schematic: 0 LSB (at most 2) at ss_1p08V_m20C |
 | ff_1p08V_85C | first_conversion | met on the schematic: 0 LSB (at most 2) at ff_1p08V_85C |
-| ff_1p32V_85C_capwcs | first_conversion | met on the schematic: 1 LSB (at most 2) at ff_1p32V_85C_capwcs |
-| ss_1p08V_m20C_capbcs | run | failed: signoff sim exited with 1 |
-| ss_1p08V_m20C_capbcs | first_conversion | missed on the schematic: 255 LSB (at most 2) at ss_1p08V_m20C_capbcs |
+| ff_1p32V_85C_capwcs | first_conversion | met on the schematic: 0 LSB (at most 2) at ff_1p32V_85C_capwcs |
+| ss_1p08V_m20C_capbcs | first_conversion | met on the schematic: 0 LSB (at most 2) at ss_1p08V_m20C_capbcs |
 
 ## Result
 
-These runs failed or missed a row:
-
-- first_conversion at ss_1p08V_m20C: signoff sim exited with 1
-- first_conversion at ss_1p08V_m20C: row first_conversion missed on the schematic
-- first_conversion at ss_1p08V_m20C_capbcs: signoff sim exited with 1
-- first_conversion at ss_1p08V_m20C_capbcs: row first_conversion missed on the schematic
+Every run finished and every row it prints is met.

@@ -22,4 +22,5 @@ midpoints has one too. A midpoint near 0.7 V leaks 1.4 pA at 5e11 ohm, and about
 comes out of the top plate, so together they move the 4.8 pF top plate by about 0.15 mV, 0.2 LSB,
 over a conversion, twice what 1e12 ohm gave. A run at 1e11 ohm showed it: make crossings read the
 first conversion after power-up 2 LSB high at every crossing (923 against 921), where 1e12 ohm had
-read 921. We use 5e11 ohm, the largest value that converged.
+read 921. We use 5e11 ohm, the largest value that converged, and make crossings read 921 again
+at every crossing with it.
