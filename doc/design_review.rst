@@ -113,9 +113,10 @@ a binding row would fail, medium where a row could pass without holding, and low
      - One conversion cost 44 to 52 s of CPU at tt against 15 s, and the sign-off run 328 CPU-minutes,
        near three hours on a 2-core CI machine.
      - high
-     - Slimmer switch slices (516 to 263 MOS devices) and a 20 ns print step, so ngspice no longer
-       forces a point every 2 ns. A looser reltol was tried and rejected, because it moved codes at
-       ss and ff (doc/notes/conversion-cpu-time.md).
+     - Slimmer switch slices and gated rails for bits 8 to 0 (516 to 219 MOS devices), a 20 ns
+       print step, and one transient a trim seed. Looser tolerances were tried and rejected, because
+       they moved codes at ss and ff. The extracted array then made a conversion about 30 s again
+       (doc/notes/conversion-cpu-time.md).
      - the README's CPU table, from the CI run. The conversion_cpu_time row of signoff/pending holds
        the figure while it is above 15 s.
    * - R11

@@ -53,7 +53,68 @@ that is open.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every converter figure below comes from transistors with the drawn array extracted (capacitance
+only) and every other block on its schematic with estimated wire loads; none comes from the model,
+which does not exist yet. The extracted-array column is the CI run of commit 76b643b (`bash .ci/run`
+on a clean clone beside shared/, 20 fixed seeds where a row has samples), which ended SIGNOFF OPEN
+with every failing item in signoff/pending. The schematic column is the first transistor build's CI
+run (commit 8c525a1, schematic array), whose switch slices, reset cell and logic have since changed,
+so it is there for comparison and not as a figure of this circuit. The same figures land in
+build/signoff/sar10/spec/table.md after `make test`.
+
+| row (limit) | figure | schematic array, first build (tt / ss / ff) | extracted array, this build (tt / ss / ff) |
+|---|---|---|---|
+| converts_typical, converts_every_corner (at most 2 LSB) | convert.error_max_lsb, 8 DC inputs, trim zero | 1 / 0 / 1 | 1 / 1 / 1 |
+| dc_after_trim, row 1 (at most 2 LSB) | dc_trimmed.error_max_lsb, 16 inputs after trim | 1 / 1 / 1 | 1 / 1 / 1 |
+| comparator_offset_sigma, row 2 (at most 6 mV) | comparator_offset.offset_mv, sigma of 20 seeds | 1.60 / 1.64 / 1.66 | 1.61 / 1.63 / 1.66 |
+| offset_after_trim, row 3 (at most 1 LSB) | trim.offset_after_abs_lsb, largest of 20 seeds | 0.5 / 0.5 / 0.5 | 0.75 / 0.75 / 0.5 |
+| offset_after_trim_stretch (at most 0.5 LSB) | the same | 0.5 / 0.5 / 0.5 | 0.75 / 0.75 / 0.5, missed (2 seeds of 60) |
+| trim_range, row 3 (at least 24 mV) | trim_range.covered_mv | 54.05 / 54.45 / 53.58 | 50.98 / 51.39 / 50.46 |
+| decision_time, row 6 (at most 20 ns) | comparator_delay.decision_ns at 0.42 mV | 2.98 / 5.34 / 2.30 | 2.97 / 5.34 / 2.30 |
+| power, row 7 (at most 30 uW, tt) | power.total_uw | 5.37 | 9.96 (VDDA 2.62, VREF 7.34, VCM 0.01) |
+| trim_step, project (at most 1 LSB) | trim_range.step_max_lsb | 0.51 / 0.51 / 0.51 | 0.60 / 0.59 / 0.61 |
+| trim_weight_order, project (0) | trim_range.order_errors | 0 / 0 / 0 | 0 / 0 / 0 |
+| offset_tracking, project (at most 1.25 mV) | trim.offset_tracking_mv, largest of 20 seeds | 0.58 / 0.49 / 0.54 | 0.87 / 0.49 / 0.58 |
+| first_conversion, project (at most 2 LSB) | first_conversion.error_lsb after a 1.9 us reset | not built | 0 / 0 / 0 |
+| reset_gate_stress, project (at most 1.65 V) | convert.reset_stress_v | not built (1.74 V at ss seen at review) | 1.48 / 1.50 / 1.46 |
+| top_plate_min, project (at least -0.3 V) | convert.top_plate_min_v | not built | -0.005 / -0.007 / 0.014 |
+| bottom_plate_max, project (vdd less the highest plate, at least -0.3 V) | convert.bottom_plate_headroom_v | not built | 0.147 / 0.002 / 0.280 |
+| vcm_error, project (at most 0.1 LSB) | convert.vcm_error_lsb | not built | 0.025 / 0.113, missed / 0.014 |
+| model_agreement, linearity_yield, sinad, sfdr_stretch, logic rows | | not built | not built |
+
+The power figure rose because the extracted bottom plates carry far more capacitance than the first
+build's wire estimates (b9 about 1.55 pF besides its 1.83 pF to the top plate), and vref charges it
+at every trial. The drawn array alone, from `signoff run signoff/sar10_array.toml` in the same CI
+run (extracted, no mismatch):
+
+| figure | tt_1p20V_25C | ss_1p08V_m20C | ff_1p32V_85C |
+|---|---|---|---|
+| array.dnl_max_lsb (project row at most 0.2 LSB, locked row 0.5 LSB) | 0.077 | 0.073 | 0.083 |
+| C(array), bits 9 to 0 and the dummy unit (pF) | 4.018 | 4.325 | 3.711 |
+| C(top), every plate and wire on the top plate (pF) | 4.768 | 5.093 | 4.442 |
+| C(top)'s parasitic, wiring and shields (fF) | 504 | 504 | 504 |
+| C(top) / C(array) | 1.187 | 1.178 | 1.197 |
+
+DRC is clean, LVS matches 2,178 devices and 20 ports with the 272 dummy devices dropped as shorted,
+and the planted layout fault (a unit of bit 9 wired to bit 8) fails LVS. The locked array_dnl row
+is refused by signoff, because its bench never uses {vdd} and the locked row gives no reason; it
+stands in signoff/pending. Each block's shortest bench at the crossings of the specification's
+ranges, run by `make crossings` outside CI on commit 76b643b, met every row it prints
+(doc/crossings.md).
+
+### CPU time
+
+| run | CPU of one conversion at tt | CPU of the whole run | wall time |
+|---|---|---|---|
+| budget (architecture, 2-core CI) | 15 s | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
+| first build, CI of 8c525a1, schematic array | 44 to 52 s | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
+| this build, schematic array (one-conversion deck, `rusage`) | 18.4 s | not run | |
+| this build, extracted array, CI of 76b643b | 32.1 s (one-conversion deck, `rusage`) | 242 CPU-minutes for all of .ci/run | 36.4 min on 8 cores |
+
+The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time`. On a 2-core
+machine the same run would take about two hours, at CI's limit; the conversion budget is missed with
+the extracted array (conversion_cpu_time in signoff/pending, and doc/notes/conversion-cpu-time.md
+for the five attempts).
 
 ## Set-up and use
 
@@ -98,4 +159,16 @@ specification's ranges, outside CI, written to doc/crossings.md).
 
 ## Known limits of this build
 
-KNOWN_PLACEHOLDER
+- A conversion costs about 30 s of CPU with the extracted array, twice the budget, and all of
+  .ci/run 242 CPU-minutes against 150 (doc/notes/conversion-cpu-time.md,
+  doc/notes/array-midpoint-coupling.md).
+- The vcm line is 0.113 LSB off its source at the sampling instant at ss_1p08V_m20C with the
+  extracted array, against the project's 0.1 LSB (doc/notes/sampling-loop-extracted.md).
+- The series midpoints and the top plate reach DC only through rshunt, 5e11 ohm. At 1e12 ohm one
+  mismatch sample had no operating point, and below 5e11 ohm the midpoints' leak moves codes
+  (doc/notes/converter-operating-point.md).
+- The trim procedure reads one DC input at trim zero, so offset after trim reaches 0.75 LSB on two
+  seeds of 60, past the 0.5 LSB stretch row. Its two-input form, its repeat count and its checks on
+  tester data are not built (signoff/pending).
+- The logic resets with the reset switch open and the counter at its last cycle, so the first
+  conversion after reset starts one clock cycle after the release and the first edge raises no valid.
