@@ -22,6 +22,12 @@ converts_every_corner failed at trim code zero. The residue before the MSB decis
 of the off transmission gates on the bottom plates, which the comparator's kick reaches. The change
 was taken back. A second try with the wider transmission gates and the driver's buffers as they
 were gave the same codes at tt_1p20V_25C (51 read as 53, 972 as 974, vcm error 0.040 LSB), so the
-offset comes with the gates themselves, not with the faster gate edges. The vcm_error row stays
-open at 0.114 LSB at ss in signoff/pending until the transmission gates and the kick are sized
-together.
+offset comes with the gates themselves, not with the faster gate edges.
+
+The third try left the transmission gates alone and doubled the two reset switches instead (8 um,
+four fingers each; the top and reference switches stay identical). The reset switch came down from
+0.42 to 0.24 kohm at ss (topreset bench), the loop to about 22 ns, and the vcm error to 0.079 LSB at
+ss_1p08V_m20C with every code within 1 LSB at ss and tt (convert, extracted array). The droop at
+ff_1p32V_85C rose from 0.09 to 0.17 mV over a conversion held at 0.085 V, inside the plan's 0.25 LSB,
+and the boosted gate fell from 1.40 to 1.36 V at ff because the boost capacitor now shares its charge
+with twice the gate. This is the change we kept.
