@@ -149,8 +149,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - medium
      - The vcm error at the sampling instant is printed and held within 0.1 LSB. Crosstalk through a
        shared vcm waits for the second channel.
-     - convert at every corner, project row vcm_error. With the extracted array the reset switches
-       were doubled to meet it at ss (doc/notes/sampling-loop-extracted.md)
+     - convert at every corner, project row vcm_error, open at ss with the extracted array
+       (0.113 LSB, signoff/pending and doc/notes/sampling-loop-extracted.md)
    * - R15
      - The reset gate is not boosted during the first reset after power-up, so the first conversion
        may start from a top plate that never reached vcm at ss, -20 C.

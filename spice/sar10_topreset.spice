@@ -5,8 +5,8 @@
 * reset switches
 * Both switches share one gate, so their injection cancels between top and ref. Minimum length
 * leaks least here, because the halo doping raises the threshold of short devices.
-XSWT top gate vcm vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 0.24 kohm at ss for the sampling loop of the extracted array, 0.17 mV droop at ff (topreset bench)
-XSWR ref gate vcm vss sg13_lv_nmos w=8u l=0.13u ng=4 ; identical to the top switch
+XSWT top gate vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 0.42 kohm at ss, 0.12 mV droop at ff (topreset bench, schematic)
+XSWR ref gate vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; identical to the top switch
 
 * reference capacitor
 * The bottom plate of C(ref) goes to vss rather than to a switched line, so it needs none of the

@@ -25,9 +25,13 @@ were gave the same codes at tt_1p20V_25C (51 read as 53, 972 as 974, vcm error 0
 offset comes with the gates themselves, not with the faster gate edges.
 
 The third try left the transmission gates alone and doubled the two reset switches instead (8 um,
-four fingers each; the top and reference switches stay identical). The reset switch came down from
-0.42 to 0.24 kohm at ss (topreset bench), the loop to about 22 ns, and the vcm error to 0.079 LSB at
-ss_1p08V_m20C with every code within 1 LSB at ss and tt (convert, extracted array). The droop at
-ff_1p32V_85C rose from 0.09 to 0.17 mV over a conversion held at 0.085 V, inside the plan's 0.25 LSB,
-and the boosted gate fell from 1.40 to 1.36 V at ff because the boost capacitor now shares its charge
-with twice the gate. This is the change we kept.
+four fingers each, top and reference switches still identical). The reset switch came down from
+0.42 to 0.24 kohm at ss (topreset bench), and the vcm error to 0.079 LSB at ss_1p08V_m20C with every
+code within 1 LSB at all three corners (convert, extracted array). The droop at ff_1p32V_85C rose
+from 0.09 to 0.17 mV, and the boosted gate fell from 1.40 to 1.36 V at ff. But in the whole sign-off
+run of that tree (.ci/run on a clean clone, commit 04e5baa) two of the 60 trim runs at
+ss_1p08V_m20C stopped with "timestep too small" at the comparator's clock inverter after the pause,
+so offset_after_trim had no value for them, and the change was taken back before the sign-off run
+of record. The vcm_error row stays open at 0.113 LSB at ss in signoff/pending after three recorded
+attempts; the doubled reset switches are the lead for the next one, once the trim runs converge
+with them.
