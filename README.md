@@ -55,9 +55,10 @@ that is open.
 
 Every converter figure below comes from transistors with the drawn array extracted (capacitance
 only) and every other block on its schematic with estimated wire loads; none comes from the model,
-which does not exist yet. The extracted-array column is the CI run of commit 76b643b (`bash .ci/run`
+which does not exist yet. The extracted-array column is the CI run of commit b442edd (`bash .ci/run`
 on a clean clone beside shared/, 20 fixed seeds where a row has samples), which ended SIGNOFF OPEN
-with every failing item in signoff/pending. The schematic column is the first transistor build's CI
+with every failing item in signoff/pending; the earlier CI run of commit 76b643b, the same circuits,
+gave the same figures. The schematic column is the first transistor build's CI
 run (commit 8c525a1, schematic array), whose switch slices, reset cell and logic have since changed,
 so it is there for comparison and not as a figure of this circuit. The same figures land in
 build/signoff/sar10/spec/table.md after `make test`.
@@ -109,11 +110,12 @@ ranges, run by `make crossings` outside CI on commit 76b643b, met every row it p
 | budget (architecture, 2-core CI) | 15 s | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
 | first build, CI of 8c525a1, schematic array | 44 to 52 s | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
 | this build, schematic array (one-conversion deck, `rusage`) | 18.4 s | not run | |
-| this build, extracted array, CI of 76b643b | 32.1 s (one-conversion deck, `rusage`) | 242 CPU-minutes for all of .ci/run | 36.4 min on 8 cores |
+| this build, extracted array, CI of b442edd | 32.1 s (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
 
-The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time`. On a 2-core
-machine the same run would take about two hours, at CI's limit; the conversion budget is missed with
-the extracted array (conversion_cpu_time in signoff/pending, and doc/notes/conversion-cpu-time.md
+The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (the run of
+76b643b, with other simulations on the machine, read 242 CPU-minutes). On a 2-core machine the run
+of b442edd would take about 95 minutes, inside CI's 120 but past the 150 CPU-minute budget; the
+conversion budget is missed with the extracted array (conversion_cpu_time in signoff/pending, and doc/notes/conversion-cpu-time.md
 for the five attempts).
 
 ## Set-up and use
@@ -160,7 +162,7 @@ specification's ranges, outside CI, written to doc/crossings.md).
 ## Known limits of this build
 
 - A conversion costs about 30 s of CPU with the extracted array, twice the budget, and all of
-  .ci/run 242 CPU-minutes against 150 (doc/notes/conversion-cpu-time.md,
+  .ci/run 187 CPU-minutes against 150 (doc/notes/conversion-cpu-time.md,
   doc/notes/array-midpoint-coupling.md).
 - The vcm line is 0.113 LSB off its source at the sampling instant at ss_1p08V_m20C with the
   extracted array, against the project's 0.1 LSB (doc/notes/sampling-loop-extracted.md).
