@@ -86,7 +86,7 @@ def result_lines(indices):
     return lines
 
 
-def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0, pause_after=None):
+def conversion_deck(title, inputs, header_lines, pause_after=None):
     """A deck converting each input once, in order, and printing one 'result' line per conversion.
 
     With pause_after, the run stops once that conversion is read, prints its results and
@@ -103,7 +103,8 @@ def conversion_deck(title, inputs, header_lines, trim_sign=0, trim_code=0, pause
         source_text("spice/sar10_core.spice"),
         source_text("bench/fixture.spice"),
         source_text("bench/ctrl_xspice.spice"),
-        f".param trim_code={trim_code} trim_sign={trim_sign}",
+        # trim code zero; a paused run sets the trim sources itself (trim_commands)
+        ".param trim_code=0 trim_sign=0",
         "Vin vin_src 0 pwl(" + " ".join(points) + ")",
         "",
         ".control",
