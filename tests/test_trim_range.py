@@ -75,3 +75,19 @@ def test_repeated_reading_fails():
 def test_inverted_gain_fails():
     with pytest.raises(trim_range.ReadingError):
         trim_range.analyse(trim_range.parse(readings_from(0.0, -0.8, BINARY, BINARY)))
+
+
+def test_reading_deck_sets_one_reading(tmp_path):
+    setup = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    deck = trim_range.reading_deck(setup, 0.5, 64, 1)
+    assert ".param trim_code=64 trim_sign=1 vin_level=0.5" in deck
+    assert f".include {setup['header']}" in deck
+    assert ".include ../" not in deck and ".include fixture" not in deck
+    assert ".subckt sar10_core" in deck and "d_cosim" in deck
+
+
+def test_runs_cover_every_reading_once():
+    assert len(set(trim_range.RUNS)) == len(trim_range.RUNS) == 18
+    trim_range.analyse(trim_range.parse(
+        "\n".join(f"trim_reading {l} {c} {s} {0.4 * c * (1 - 2 * s) + (0.25 - l) * 800}"
+                  for l, c, s in trim_range.RUNS)))
