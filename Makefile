@@ -3,6 +3,7 @@
 #   make convert VIN="0.05 0.5 0.95"   convert a few DC inputs on transistors at typical, print the codes
 #   make test                          the unit tests, then the whole sign-off of both configurations
 #   make layout                        draw the capacitor array (build/layout/sar10_caparray.gds)
+#   make kit-rules                     LU.b and the wide-line spacing measured on it by our own script
 #   make cosim                         the conversion logic as a d_cosim library for ngspice
 #   make caparray                      type out spice/sar10_caparray.spice again
 #   make bench BENCH=convert CORNER=tt_1p20V_25C   one bench at one corner, while designing
@@ -40,7 +41,7 @@ signoff: cosim build/caparray/sar10_caparray.spice
 	@echo "signoff/pending, the open items:"
 	@cat signoff/pending
 
-test: unit signoff
+test: unit kit-rules signoff
 
 caparray:
 	$(PYTHON) tools/write_caparray.py spice/sar10_caparray.spice

@@ -16,3 +16,12 @@ signoff: layout
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON_EXE) layout/sar10_array_png.py $(LAYOUT_GDS) doc/sar10_array_layout.png
+
+# Two of the kit's rules (LU.b tie reach and wide-line spacing) measured by our own script, beside
+# the kit's DRC deck that signoff runs. Any error stops make.
+.PHONY: kit-rules
+kit-rules: layout
+	$(PYTHON_EXE) layout/kit_rules.py $(LAYOUT_GDS) > build/layout/kit_rules.txt
+	cat build/layout/kit_rules.txt
+	grep -qx "lu_b_far_um2 = 0" build/layout/kit_rules.txt
+	grep -qx "wide_space_errors = 0" build/layout/kit_rules.txt
