@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 * inputs
 * Each input sees 2 kohm and 3.9 pF, standing for the array on inp and C(ref) on inn. The top plate
 * steps by 0.84 mV in each precharge and settles for 50 ns, 6.4 time constants.
-Vtop_in top_src 0 pwl(0 {vcm-0.42m} 100n {vcm-0.42m} 101n {vcm+0.42m} 200n {vcm+0.42m} 201n {vcm-0.42m})
+.param overdrive=0.42m
+Vtop_in top_src 0 pwl(0 {vcm-overdrive} 100n {vcm-overdrive} 101n {vcm+overdrive} 200n {vcm+overdrive} 201n {vcm-overdrive})
 Rtop top_src inp 2k
 Ctop inp 0 3.9p
 Vref_in ref_src 0 {vcm}
