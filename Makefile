@@ -23,6 +23,9 @@ all: cosim
 include mk/cosim.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
+include mk/logic.mk
+include mk/datasheet.mk
 
 convert: cosim layout
 	$(PYTHON) tools/convert.py $(VIN)

@@ -21,8 +21,8 @@ STEP_AFTER_NS = 1002
 PAUSE_MARK = "paused for the trim code"
 DONE_MARK = "conversions after trim read"
 
-# tester inputs: the centre of code 307 before trim, four points 0.25 LSB apart after it
-TRIM_CODE_CENTRE = 307
+# checks after trim: four points 0.25 LSB apart about the centre of code 307
+CHECK_CODE_CENTRE = 307
 CHECK_OFFSETS_LSB = (-0.375, -0.125, 0.125, 0.375)
 DC_INPUTS = [0.05 + 0.06 * k for k in range(16)]
 
@@ -255,28 +255,33 @@ def comparator_offset_mv(setup):
 
 
 def trimmed_conversions(setup, name, checks, figures):
-    """One conversion at trim code zero, the trim code from tools/trim.py, then the checks.
+    """The production trim on its two inputs at trim code zero, then the checks at the new code.
 
-    All in one transient: the run pauses once the first code is read, the trim sources take the
+    All in one transient: the run pauses once the trim inputs are read, the trim sources take the
     new code during the next sampling phase, and the checks follow.
     """
     vref = setup["vref"]
-    vin = (TRIM_CODE_CENTRE + 0.5) * vref / CODES
-    inputs = [vin, *checks]
+    tester_inputs = list(trim.tester_inputs(vref))
+
+    # The first conversion after reset reads low (0.125 LSB or more on seed 2 at tt), so it is
+    # made at the lower input and discarded, as the tester does.
+    inputs = [tester_inputs[0], *tester_inputs, *checks]
+    trim_indices = range(1, 1 + len(tester_inputs))
     run = PausedRun(setup, name, conversion_deck(
-        "conversion at trim code zero, then after trim", inputs, signoff_includes(setup), pause_after=0))
+        "conversions at trim code zero, then after trim", inputs, signoff_includes(setup),
+        pause_after=trim_indices[-1]))
     try:
         output = run.read_until(PAUSE_MARK)
-        (code,) = parse_results(output, [0])
+        trim_codes = parse_results(output, trim_indices)
 
-        offset = trim.offset_lsb([(vin, [code])], vref)
-        sign, steps = trim.trim_code(offset)
+        # one reading an input, because the transistor runs have no noise
+        offset, sign, steps = trim.procedure(list(zip(tester_inputs, trim_codes)), vref, repeats=1)
 
-        # gain from the input to the comparator, from the MSB trial of the same run
-        gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - vin)
+        # gain from the input to the comparator, from the MSB trial of the first conversion
+        gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - inputs[0])
         lsb_at_comparator_mv = gain * vref / CODES * 1000
 
-        indices = range(1, len(inputs))
+        indices = range(trim_indices[-1] + 1, len(inputs))
         output = run.send(trim_commands(sign, steps, setup["vdd"]) + result_lines(indices), DONE_MARK)
         codes = parse_results(output, indices)
     finally:
@@ -293,11 +298,11 @@ def trimmed_conversions(setup, name, checks, figures):
 def trim_figures(setup):
     figures = {"comparator_offset_mv": comparator_offset_mv(setup)}
     vref = setup["vref"]
-    checks = [(TRIM_CODE_CENTRE + 0.5 + shift) * vref / CODES for shift in CHECK_OFFSETS_LSB]
+    checks = [(CHECK_CODE_CENTRE + 0.5 + shift) * vref / CODES for shift in CHECK_OFFSETS_LSB]
     codes = trimmed_conversions(setup, "trim", checks, figures)
     figures["offset_tracking_mv"] = abs(figures["converter_offset_mv"] - figures["comparator_offset_mv"])
 
-    after = trim.offset_lsb([(vin, [code]) for vin, code in zip(checks, codes)], vref)
+    after = trim.offset_lsb(list(zip(checks, codes)), vref)
     figures["offset_after_lsb"] = after
     figures["offset_after_abs_lsb"] = abs(after)
     return figures
@@ -309,6 +314,15 @@ def dc_trimmed_figures(setup):
     codes = trimmed_conversions(setup, "dc_trimmed", inputs, figures)
     errors = [abs(code - trim.ideal_code(vin, setup["vref"])) for vin, code in zip(inputs, codes)]
     figures["error_max_lsb"] = max(errors)
+
+    # the model on the same inputs and trim code, with its parameters from block runs here
+    # (imported here, because tools/model.py imports this file)
+    import model
+    try:
+        model_codes = model.trimmed_codes(setup, inputs, figures["trim_sign"], figures["trim_code"])
+    except model.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    figures["model_error_max_lsb"] = max(abs(ours - theirs) for ours, theirs in zip(model_codes, codes))
     return figures
 
 

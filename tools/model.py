@@ -1,0 +1,207 @@
+"""Block runs that give the real-number model its parameters, and conversions on the model."""
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import array_dnl
+import trim_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+BINARY = ROOT / "build/model/sar10_convert"
+CODES = 1024
+BOLTZMANN = 1.380649e-23
+
+CAPACITANCES = [f"c_{plate}_ff" for plate in array_dnl.PLATES] + ["c_top_ff"]
+FIGURES = CAPACITANCES + [
+    "comparator_offset_mv",
+    "systematic_offset_mv",
+    "noise_uv_rms",
+    "sampling_noise_uv_rms",
+]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def figure(output, name, deck):
+    """The number printed as 'name = number' by a block run."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if not match:
+        raise ModelError(f"{deck} printed no {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise ModelError(f"{deck} printed {name} = {match.group(1)}, not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{deck} printed {name} = {match.group(1)}")
+    return value
+
+
+def block_run(setup, name, deck, options=()):
+    """Run one of the bench decks with signoff's models and cells in place of its title line."""
+    lines = (ROOT / deck).read_text().splitlines()
+    text = "\n".join([f"sar10 model parameters: {lines[0]}", *trim_bench.signoff_includes(setup), *options,
+                      *lines[1:]])
+    try:
+        return trim_bench.run_ngspice(setup, name, text)
+    except trim_bench.BenchError as error:
+        raise ModelError(str(error)) from None
+
+
+def array_readings(setup):
+    """Transfer capacitance of every plate to the top plate and the whole of C(top), in fF."""
+    # KLU gives the same readings to six digits in a third of the time of the default solver here,
+    # which counts over the 200 seeds of model_linearity. It is kept away from .noise, which it breaks.
+    # The top reading is the array's own C(top), without the comparator and reset pair.
+    output = block_run(setup, "model_array", "bench/array.spice", options=[".option klu"])
+    try:
+        return array_dnl.parse(output)
+    except array_dnl.ReadingError as error:
+        raise ModelError(f"bench/array.spice: {error}") from None
+
+
+def comparator_noise_uv(setup):
+    output = block_run(setup, "model_comparator_noise", "bench/comparator_noise.spice")
+    noise = figure(output, "noise_uv_rms", "bench/comparator_noise.spice")
+    if noise <= 0:
+        raise ModelError(f"bench/comparator_noise.spice printed noise_uv_rms = {noise}")
+    return noise
+
+
+def core_readings(setup):
+    """The reset pair's offset and the array's capacitances, drawn as in the core.
+
+    The deck instantiates the comparator, the reset pair and the array in the core's order, so at a
+    mismatch seed it draws the array and the reset pair that the converter has at that seed. The
+    array bench draws the array first and so gets other capacitors. Returns the systematic offset
+    (top minus ref before the first decision, mV) and the readings in fF, whose "top" is the whole
+    of C(top) at the comparator.
+    """
+    deck = "bench/reset_offset.spice"
+    output = block_run(setup, "model_reset_offset", deck)
+    offset = figure(output, "systematic_offset_mv", deck)
+    top = figure(output, "c_top_ff", deck)
+    if top <= 0:
+        raise ModelError(f"{deck} printed c_top_ff = {top}")
+    try:
+        readings = array_dnl.parse(output + f"\narray_reading top {top}\n")
+    except array_dnl.ReadingError as error:
+        raise ModelError(f"{deck}: {error}") from None
+    return offset, readings
+
+
+def comparator_offset_mv(setup):
+    try:
+        return trim_bench.comparator_offset_mv(setup)
+    except trim_bench.BenchError as error:
+        raise ModelError(str(error)) from None
+
+
+def temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        raise ModelError("SIGNOFF_TEMP is not set; run this through signoff") from None
+
+
+def array_parameters(readings):
+    """The capacitances alone, with no offset or noise, as model_linearity needs them."""
+    parameters = {f"c_{plate}_ff": readings[plate] for plate in array_dnl.PLATES}
+    parameters["c_top_ff"] = readings["top"]
+    parameters["c_array_ff"] = sum(readings[plate] for plate in array_dnl.BITS + ["bd"])
+    parameters.update(comparator_offset_mv=0.0, systematic_offset_mv=0.0, noise_uv_rms=0.0,
+                      sampling_noise_uv_rms=0.0)
+    return parameters
+
+
+def block_parameters(setup, noise=True):
+    """Every block figure of the model at the bench's corner and seed.
+
+    With noise off, the comparator's noise run is left out and both noise figures are zero.
+    """
+    offset, readings = core_readings(setup)
+    parameters = array_parameters(readings)
+    parameters["systematic_offset_mv"] = offset
+    parameters["comparator_offset_mv"] = comparator_offset_mv(setup)
+    if not noise:
+        return parameters
+    parameters["noise_uv_rms"] = comparator_noise_uv(setup)
+
+    # kT/C of the top plate and of C(ref), both sampled at the release
+    kelvin = temperature() + 273.15
+    top = parameters["c_top_ff"] * 1e-15
+    parameters["sampling_noise_uv_rms"] = math.sqrt(2 * BOLTZMANN * kelvin / top) * 1e6
+    return parameters
+
+
+def parameter_text(parameters, noise, seed):
+    missing = [name for name in FIGURES if name not in parameters]
+    if missing:
+        raise ModelError(f"model parameters lack {', '.join(missing)}")
+    lines = ["# sar10_model parameters, written by tools/model.py"]
+    for name in FIGURES:
+        value = parameters[name]
+        if name.endswith("uv_rms") and not noise:
+            value = 0.0
+        lines.append(f"{name} {value:.9g}")
+    lines.append(f"seed {int(seed)}")
+    return "\n".join(lines) + "\n"
+
+
+def convert(parameters, inputs, trim_sign=0, trim_code=0, noise=True, seed=1, folder=None):
+    """Codes of the DC inputs (volts), one conversion each in order, on sar10_ctrl and sar10_model."""
+    inputs = [float(level) for level in inputs]
+    if not inputs or not all(math.isfinite(level) for level in inputs):
+        raise ModelError("convert needs at least one finite input level")
+    if trim_sign not in (0, 1) or not 0 <= int(trim_code) <= 127:
+        raise ModelError(f"trim sign {trim_sign} and code {trim_code} are out of range")
+    if seed < 1:
+        raise ModelError("the noise seed must be a positive whole number")
+    if not BINARY.exists():
+        raise ModelError(f"{BINARY} is missing; run make model")
+
+    with tempfile.TemporaryDirectory(dir=folder) as work:
+        work = Path(work)
+        (work / "model.par").write_text(parameter_text(parameters, noise, seed))
+        (work / "inputs.txt").write_text("".join(f"{level:.12g}\n" for level in inputs))
+        result = subprocess.run(
+            [str(BINARY), f"+model_parameters={work / 'model.par'}", f"+inputs={work / 'inputs.txt'}",
+             f"+trim_sign={trim_sign}", f"+trim_code={int(trim_code)}"],
+            capture_output=True, text=True,
+        )
+    if result.returncode != 0:
+        raise ModelError(f"the model failed (exit {result.returncode}): {result.stdout[-500:]}{result.stderr[-500:]}")
+    return parse_codes(result.stdout, len(inputs))
+
+
+def parse_codes(output, count):
+    codes = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[:1] != ["code"]:
+            continue
+        if len(fields) != 3 or not fields[1].isdigit() or not fields[2].isdigit():
+            raise ModelError(f"the model printed a garbled code line: {line!r}")
+        index, code = int(fields[1]), int(fields[2])
+        if index in codes or not 0 <= code < CODES:
+            raise ModelError(f"the model printed a bad code line: {line!r}")
+        codes[index] = code
+    if sorted(codes) != list(range(count)):
+        raise ModelError(f"the model printed {len(codes)} codes for {count} inputs")
+    return [codes[index] for index in range(count)]
+
+
+def trimmed_codes(setup, inputs, trim_sign, trim_code, parameters=None):
+    """The model's codes for dc_trimmed: the same inputs and trim code as the transistors.
+
+    Noise is off, because the transistor run has none, so the figure compares like with like and
+    does not depend on a noise seed.
+    """
+    if parameters is None:
+        parameters = block_parameters(setup, noise=False)
+    return convert(parameters, inputs, trim_sign, trim_code, noise=False, folder=setup["folder"])

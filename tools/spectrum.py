@@ -1,0 +1,71 @@
+"""SINAD, SFDR and ENOB of a coherently sampled sine record, with no window."""
+
+import cmath
+import math
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def fft(values):
+    """Radix-2 DFT of a record whose length is a power of two."""
+    count = len(values)
+    if count == 1:
+        return [complex(values[0])]
+    even = fft(values[0::2])
+    odd = fft(values[1::2])
+    result = [0j] * count
+    for k in range(count // 2):
+        twiddle = cmath.exp(-2j * math.pi * k / count) * odd[k]
+        result[k] = even[k] + twiddle
+        result[k + count // 2] = even[k] - twiddle
+    return result
+
+
+def power_bins(record):
+    """One-sided power in bins 0 to N/2, where a full-scale sine of amplitude A gives A^2/2."""
+    count = len(record)
+    if count < 8 or count & (count - 1):
+        raise SpectrumError(f"a record of {count} points is not a power of two of at least 8")
+    values = [float(value) for value in record]
+    if not all(math.isfinite(value) for value in values):
+        raise SpectrumError("the record holds a value that is not a number")
+    spectrum = fft(values)
+    powers = [abs(spectrum[k]) ** 2 / count**2 for k in range(count // 2 + 1)]
+    for k in range(1, count // 2):
+        powers[k] *= 2
+    return powers
+
+
+def analyse(record, cycles):
+    """Figures of a record holding exactly cycles periods of a sine.
+
+    The signal is bin cycles alone, so cycles and the record length must share no factor. DC is
+    left out, and every other bin up to N/2 counts as noise and distortion.
+    """
+    count = len(record)
+    if not 0 < cycles < count // 2 or math.gcd(cycles, count) != 1:
+        raise SpectrumError(f"{cycles} periods in {count} points is not a coherent record")
+    powers = power_bins(record)
+    signal = powers[cycles]
+    rest = [power for k, power in enumerate(powers) if k not in (0, cycles)]
+    noise = sum(rest)
+    spur = max(rest)
+    if signal <= 0:
+        raise SpectrumError("the record holds no signal at its sine's bin")
+    if signal <= spur:
+        raise SpectrumError("the largest bin is not the sine's")
+    if noise <= 0:
+        raise SpectrumError("the record holds no noise, so SINAD is unbounded")
+    sinad = 10 * math.log10(signal / noise)
+    return {
+        "sinad_db": sinad,
+        "sfdr_db": 10 * math.log10(signal / spur),
+        "enob": (sinad - 1.76) / 6.02,
+    }
+
+
+def coherent_sine(count, cycles, amplitude, offset):
+    """Sample levels of a sine of cycles periods in count points."""
+    return [offset + amplitude * math.sin(2 * math.pi * cycles * index / count) for index in range(count)]

@@ -1,0 +1,151 @@
+# Production offset trim
+
+Each sar10 channel carries a signed seven-bit offset trim on the top plate (trim_sign, trim[6:0]).
+One trim step moves the codes by half an LSB, and the full code of 127 steps reaches 63.5 LSB either
+way. The tester sets the trim once per part. It converts two DC inputs at trim code zero, runs
+tools/trim.py on the readings, and writes the sign and code it prints.
+
+## Inputs
+
+The two inputs straddle the transition from code 306 to code 307 of the ideal converter, a quarter
+LSB either side of it.
+
+| input | level (LSB) | level at vref = 1.0 V |
+|---|---|---|
+| lower | 306.75 | 0.299561 V |
+| upper | 307.25 | 0.300049 V |
+
+Each level is (k -/+ 0.25) vref / 1024 with k = 307. Only bit 0 differs between codes 306 and 307,
+so the array's DNL barely touches this transition. The source must settle to within 0.05 LSB
+(49 uV at vref = 1.0 V) before the first counted conversion at each level.
+
+## Sequence
+
+1. Hold the trim pins at zero (trim_sign = 0, trim = 0), reset the part and release rst_n.
+2. Apply the lower input. Make one conversion and discard it, then make 16 conversions and log them.
+3. Apply the upper input and make 16 conversions, logging all of them.
+4. Run `python3 tools/trim.py readings.csv` (add `--vref` if the reference is not 1.0 V).
+5. If it exits with 0, write trim_sign and trim_code as printed. Otherwise refuse the part or test it
+   again, and write nothing.
+
+The first conversion after reset reads low (by 0.125 LSB or more on one of two seeds in the trim
+bench at tt_1p20V_25C), so it is never counted (doc/notes/trim-first-conversion.md).
+
+## Data format
+
+The readings are a CSV file in ASCII. Its first line is exactly `vin_v,code`. Every following line
+holds one conversion: the input level in volts as a decimal number, a comma, and the code read as a
+decimal integer from 0 to 1023. Lines may come in any order. Blank lines and lines starting with `#`
+are skipped, so a part number can go in a comment.
+
+```
+vin_v,code
+# part 0417
+0.299561,310
+0.299561,310
+...
+0.300049,311
+```
+
+## Arithmetic
+
+With an offset of o LSB (codes read high by o), the converter reads floor(1024 vin / vref + o). The
+two inputs give codes c1 (lower) and c2 (upper), and the estimate is
+
+    o_est = (c1 + c2) / 2 - 307 + 0.5
+
+A noise-free part gives c1 + c2 = 2 * 307 - 1 + 2 * round_to_half(o), so o_est is o rounded to the
+nearest half LSB, which is a whole number of trim steps. After trim such a part is within 0.25 LSB.
+With repeats, c1 and c2 are the mean codes at each input. The trim code is |o_est| / 0.5, rounded to
+the nearest integer. trim_sign is 0 when o_est is positive, which lowers the codes, and 1 when it is
+negative, which raises them. A code of zero is always written with sign 0.
+
+A worked example: the 16 readings at the lower input are 310 eleven times and 311 five times
+(mean 310.3125), and at the upper input 310 three times and 311 thirteen times (mean 310.8125). Then
+o_est = (310.3125 + 310.8125) / 2 - 307 + 0.5 = 4.0625 LSB, the trim code is round(8.125) = 8, and
+the sign is 0. The tool prints:
+
+```
+offset_lsb = 4.0625
+trim_sign = 0
+trim_code = 8
+```
+
+## Checks on the readings
+
+The comparator's input noise is 0.20 to 0.25 mV rms (comparator_noise, schematic, tt and ff at
+1.08 V), and an LSB is 0.81 mV at the comparator, so a reading carries about 0.3 LSB rms of noise at
+the input. At one level the readings take two adjacent codes, sometimes three. Four codes (a spread
+of 3) need two noise samples more than 2 LSB apart, almost 5 sigma of their difference. We estimate
+that noise alone does so in about 3 parts in 10^5 at 16 repeats, and the study below refused none of
+10,000. We therefore allow a spread of 2 codes at one
+input. The mean code at the upper input should sit half a code above the lower one, and the same
+2 codes are allowed either way (from -1.5 to 2.5). A flipped bit 2 or higher in one reading fails the
+first check. A flipped bit 0 or 1 can pass, but it moves o_est by at most 1/16 LSB at 16 repeats.
+
+trim.py exits with 1, prints its reason on stderr and prints nothing on stdout in these cases:
+
+| case | example of the message |
+|---|---|
+| file missing or unreadable | `[Errno 2] No such file or directory` |
+| no header, or a wrong one | `line 1: header is not vin_v,code` |
+| header but no readings | `no readings after the header line` |
+| wrong number of fields | `line 17: expected 2 fields (vin_v,code), got 3` |
+| level not a number | `line 14: input voltage '0.3OOO49' is not a number` |
+| code not a whole number | `line 13: code '3l1' is not a whole number` |
+| level outside 0 to vref | `input 1.2 V is outside 0 to 1.0 V` |
+| level more than 0.05 LSB from both inputs | `input 0.3002 V is at neither trim input` |
+| code outside 0 to 1023 | `code 1310 at 0.299561 V is outside 0 to 1023` |
+| an input with no readings | `no readings at the upper input` |
+| not exactly 16 readings at an input | `15 readings at the upper input, expected 16` |
+| spread over 2 codes at one input | `readings at the lower input span 302 to 310, ...` |
+| mean codes too far apart | `mean codes ... are further apart than half an LSB and noise allow` |
+| offset beyond the trim reach | `offset of 64.50 LSB is beyond the trim reach of 63.5 LSB` |
+
+tests/test_trim.py checks every row with the case files in tests/cases/trim_*.csv.
+
+## Repeat count
+
+The count of 16 was chosen with tools/trim_repeat_study.py on the real-number model. Its block
+parameters came from the model's block runs at tt_1p20V_25C, mismatch seed 1 (extracted array,
+comparator noise 203.6 uV rms, 0.250 LSB rms at the input). For each of 10,000 parts the study
+draws a comparator offset uniformly within the span, converts the two inputs with noise, runs the
+procedure, and then finds the offset left at the chosen code from the 306 to 307 transition with
+noise off, to 1/64 LSB.
+
+| repeats | worst, +-5 mV (LSB) | 99.9th percentile, +-5 mV (LSB) | over 0.5 LSB, +-5 mV | worst, +-24 mV (LSB) | 99.9th percentile, +-24 mV (LSB) | over 0.5 LSB, +-24 mV |
+|---|---|---|---|---|---|---|
+| 1 | 1.070 | 0.867 | 922 | 1.148 | 0.992 | 1325 |
+| 2 | 1.008 | 0.883 | 1149 | 0.977 | 0.852 | 740 |
+| 4 | 0.805 | 0.727 | 458 | 0.852 | 0.758 | 495 |
+| 8 | 0.742 | 0.633 | 144 | 0.836 | 0.711 | 381 |
+| 16 | 0.602 | 0.555 | 45 | 0.742 | 0.695 | 354 |
+
+No draw was refused. The span of 5 mV is about three sigma of the comparator offset (1.6 mV), and
+24 mV is the range that the trim must cover. At 16 repeats every draw stays below 1 LSB, by
+0.4 LSB within 5 mV and by 0.26 LSB over the whole range. No count meets the 0.5 LSB stretch at the
+99.9th percentile. Noise is not the only reason. The model's trim weights, taken from the extracted
+array, are not exact half-LSB steps: the Cu/2 weight is 0.60 LSB and the 32 Cu weight is 31.4 LSB.
+A one-pass trim that counts 0.5 LSB a step therefore misses large codes by more than a quarter
+LSB. This was run at one corner on one mismatch seed only.
+
+## Tester time
+
+A part takes 33 conversions (one discarded, 16 at each input). At 833.33 kS/s that is 39.6 us. The
+rest is the DC source, which must settle twice to 0.05 LSB. We count that settling as the tester's
+own figure. With a source that settles in 1 ms the part takes about 2 ms.
+
+## Transistor benches
+
+The trim bench runs this procedure with one reading per input, because transistor runs have no
+noise. In one paused transient per seed it makes 7 conversions: the discarded one, the two inputs at
+trim zero, and four checks 0.25 LSB apart about the centre of code 307 after trim. dc_trimmed makes
+the same three and then its 16 inputs. The trim bench at tt_1p20V_25C (extracted array, every other
+block on its schematic, seeds 1 and 2) gave the figures below, for 334 s of CPU for both seeds.
+
+| seed | codes at the inputs | trim_sign, trim_code | offset_after_lsb | offset_tracking_mv |
+|---|---|---|---|---|
+| 1 | 309, 310 | 0, 6 | -0.25 | 0.78 |
+| 2 | 306, 306 | 1, 1 | 0 | 0.67 |
+
+dc_trimmed, the other corners and the remaining 18 seeds were not run with this procedure.
