@@ -48,7 +48,9 @@ a binding row would fail, medium where a row could pass without holding, and low
      - medium
      - The model also takes the systematic offset at trim zero and C(top) over C(array) from block runs
        at the bench's corner.
-     - model_agreement (the model is not built yet, so the row is pending)
+     - model_agreement at every corner (dc_trimmed). The model's systematic offset comes from
+       bench/reset_offset.spice, the reset pair with the comparator and the extracted array at the
+       bench's corner.
    * - R5
      - A plain NMOS reset switch passing 0.5 V is nearly off at ss, 1.08 V, -20 C and leaks at ff,
        1.32 V, 85 C, about 3.5 mV out of the top plate during a 1.0 V conversion.
@@ -124,7 +126,9 @@ a binding row would fail, medium where a row could pass without holding, and low
        bit) and returns a trim code many LSB off.
      - high
      - Readings are checked against each other, within what noise allows, before a code is written.
-     - not built yet: trim_reading_checks in signoff/pending
+     - tools/trim.py refuses a spread of more than 2 codes at one input and mean codes further apart
+       than half an LSB and noise allow, with nothing written; tests/test_trim.py with the cases in
+       tests/cases/trim_*.csv (doc/trim_procedure.md)
    * - R12
      - The boosted reset gate follows the vcm line, which the top plate kicks at each sampling start.
        It reached 1.74 V above ground at ss, and nothing checked the voltage across the boost
@@ -163,7 +167,9 @@ a binding row would fail, medium where a row could pass without holding, and low
      - The trim procedure reads one DC input, so it resolves the offset only to whole LSB.
      - medium
      - Two inputs half an LSB apart, with a repeat count chosen on the model with noise.
-     - not built yet: trim_two_inputs and trim_repeat_count in signoff/pending
+     - the trim bench (offset_after_trim and its stretch row at every corner) runs the two-input
+       procedure with one reading an input. The count of 16 repeats comes from
+       tools/trim_repeat_study.py on the model at tt_1p20V_25C, seed 1 (doc/trim_procedure.md).
    * - R17
      - Nothing had measured how long extraction of the drawn array takes.
      - medium
@@ -175,8 +181,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - high
      - The budget is counted in conversions for the whole of .ci/run. The production trim reads two
        inputs (6 conversions a seed with the checks).
-     - the README's CPU table. The two-input trim is not built yet (trim_two_inputs in
-       signoff/pending); the trim bench still takes 5 conversions a seed.
+     - the README's CPU table. The trim bench takes 7 conversions a seed, one more than planned,
+       because the first conversion after reset is discarded (doc/notes/trim-first-conversion.md).
    * - R19
      - signoff extracts the drawn array in each configuration and again under the layout fault, and
        the manual's 2 to 3 minutes for 256 MIM units would make that 19 to 29 minutes each.
@@ -203,4 +209,5 @@ a binding row would fail, medium where a row could pass without holding, and low
        block runs.
      - medium
      - The second circuit fault is a slip in a block that the model reads from, aimed at model_dynamic.
-     - not built yet: model_fault in signoff/pending
+     - tests/faults/comparator_input_pair_tenth.patch against sinad: the comparator's input pair at
+       a tenth of its width raises its .noise figure and takes model_dynamic below 56 dB

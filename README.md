@@ -7,12 +7,13 @@ onto the bottom plates of a binary-weighted cap_cmim array, with no track-and-ho
 plate is held at the mid-scale line vcm. A signed seven-bit offset trim on the top plate, set once in
 production by the procedure in tools/trim.py, cancels the channel's offset.
 
-Every analog block is a first-cut hand-written SPICE subcircuit, and the conversion logic is
-SystemVerilog co-simulated in ngspice. The capacitor array is drawn by a short KLayout Python script
-from the kit's cmim PCell, checked and extracted by signoff, and every whole-converter bench
-simulates it extracted. The real-number model, the final form of the production trim, the logic's
-place-and-route flow and the datasheet are still to come; signoff/pending lists every part and row
-that is open.
+Every analog block is a hand-written SPICE subcircuit, and the conversion logic is SystemVerilog
+co-simulated in ngspice and placed and routed through the stock OpenROAD flow on sg13g2_stdcell. The
+capacitor array is drawn by a short KLayout Python script from the kit's cmim PCell, checked and
+extracted by signoff, and every whole-converter bench simulates it extracted. A real-number
+SystemVerilog model of the converter, with its parameters from block simulations at each corner,
+carries the linearity and dynamic rows. doc/datasheet.md states the macro's figures, and
+signoff/pending lists every row and part that is open.
 
 ## Block diagram
 
@@ -47,7 +48,8 @@ that is open.
 | trim switch | spice/sar10_trimswitch.spice | one slice a trim bit, hand-written |
 | sampling driver | spice/sar10_smpdriver.spice | transmission-gate and conversion phases, gated rails and trim phase, hand-written |
 | core | spice/sar10_core.spice | joins the blocks, comparator first, with estimated wire loads outside the array, hand-written |
-| logic | rtl/sar10_ctrl.sv | 12-cycle state machine and SAR register, asynchronous rst_n |
+| logic | rtl/sar10_ctrl.sv, flow/sar10_ctrl/ | 12-cycle state machine and SAR register, asynchronous rst_n; its config.mk and constraints for the stock OpenROAD flow |
+| model | model/sar10_model.sv, model/sar10_convert.sv | real-number model of the analog core, and the Verilator harness that runs it under the logic |
 
 ![drawn capacitor array](doc/sar10_array_layout.png)
 

@@ -91,3 +91,23 @@ With the drawn array extracted into the converter, the one-conversion deck at tt
 non-zeros, and load and factor time both grew (array-midpoint-coupling.md). That puts a conversion
 near 30 s, twice the budget, and the sign-off run well past 150 CPU-minutes; the figures of the
 CI run stand in the README.
+
+## Where the extracted array's time goes
+
+To see what a layout change could still buy, one conversion (the trim_range reading deck with its
+transient stretched to 1,450 ns, ss_1p08V_m20C, `rusage all`) was run on copies of the extracted
+netlist with parts taken out. None of these copies is a circuit we could use; they only split the
+cost.
+
+| copy of the extracted netlist | iterations | CPU | load | factor |
+|---|---|---|---|---|
+| as extracted, Sparse | 10,648 | 24.6 s | 14.8 s | 5.9 s |
+| as extracted, KLU | 14,091 | 24.1 s | 15.4 s | 5.2 s |
+| every cap_cmim a plain capacitor (no 55 mohm and inner node) | 10,614 | 19.8 s | 13.2 s | 4.1 s |
+| the 1,048 midpoint-to-midpoint capacitors removed | 10,612 | 19.6 s | 12.8 s | 3.8 s |
+| all 6,669 extracted capacitors removed | 9,948 | 14.5 s | 10.7 s | 2.0 s |
+
+Even with no extracted capacitor at all a conversion costs about 14.5 s, and the MOS devices'
+evaluation is most of that. Shielding the last midpoint couplings would save about a fifth, and
+only by a wider row pitch (doc/notes/array-midpoint-coupling.md). No lever is left that brings a
+conversion to 15 s with the array extracted, so the figure stays open.
