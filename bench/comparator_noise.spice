@@ -43,8 +43,6 @@ set middle_level = $&middle_level
 alter vlevel dc = $middle_level
 
 * Start at 1 kHz, about one bin of a 1024-point record, because slower drift acts as offset.
-* KLU, which the transients use, gives no .noise result, so the noise run takes Sparse.
-option sparse
 op
 noise v(sense) vinp dec 20 1k $bandwidth
 setplot noise2

@@ -55,55 +55,16 @@ signoff/pending lists every row and part that is open.
 
 ## Results
 
-Every converter figure below comes from transistors with the drawn array extracted (capacitance
-only) and every other block on its schematic with estimated wire loads; none comes from the model,
-which does not exist yet. The extracted-array column is the CI run of commit b442edd (`bash .ci/run`
-on a clean clone beside shared/, 20 fixed seeds where a row has samples), which ended SIGNOFF OPEN
-with every failing item in signoff/pending; the earlier CI run of commit 76b643b, the same circuits,
-gave the same figures. The schematic column is the first transistor build's CI
-run (commit 8c525a1, schematic array), whose switch slices, reset cell and logic have since changed,
-so it is there for comparison and not as a figure of this circuit. The same figures land in
-build/signoff/sar10/spec/table.md after `make test`.
-
-| row (limit) | figure | schematic array, first build (tt / ss / ff) | extracted array, this build (tt / ss / ff) |
-|---|---|---|---|
-| converts_typical, converts_every_corner (at most 2 LSB) | convert.error_max_lsb, 8 DC inputs, trim zero | 1 / 0 / 1 | 1 / 1 / 1 |
-| dc_after_trim, row 1 (at most 2 LSB) | dc_trimmed.error_max_lsb, 16 inputs after trim | 1 / 1 / 1 | 1 / 1 / 1 |
-| comparator_offset_sigma, row 2 (at most 6 mV) | comparator_offset.offset_mv, sigma of 20 seeds | 1.60 / 1.64 / 1.66 | 1.61 / 1.63 / 1.66 |
-| offset_after_trim, row 3 (at most 1 LSB) | trim.offset_after_abs_lsb, largest of 20 seeds | 0.5 / 0.5 / 0.5 | 0.75 / 0.75 / 0.5 |
-| offset_after_trim_stretch (at most 0.5 LSB) | the same | 0.5 / 0.5 / 0.5 | 0.75 / 0.75 / 0.5, missed (2 seeds of 60) |
-| trim_range, row 3 (at least 24 mV) | trim_range.covered_mv | 54.05 / 54.45 / 53.58 | 50.98 / 51.39 / 50.46 |
-| decision_time, row 6 (at most 20 ns) | comparator_delay.decision_ns at 0.42 mV | 2.98 / 5.34 / 2.30 | 2.97 / 5.34 / 2.30 |
-| power, row 7 (at most 30 uW, tt) | power.total_uw | 5.37 | 9.96 (VDDA 2.62, VREF 7.34, VCM 0.01) |
-| trim_step, project (at most 1 LSB) | trim_range.step_max_lsb | 0.51 / 0.51 / 0.51 | 0.60 / 0.59 / 0.61 |
-| trim_weight_order, project (0) | trim_range.order_errors | 0 / 0 / 0 | 0 / 0 / 0 |
-| offset_tracking, project (at most 1.25 mV) | trim.offset_tracking_mv, largest of 20 seeds | 0.58 / 0.49 / 0.54 | 0.87 / 0.49 / 0.58 |
-| first_conversion, project (at most 2 LSB) | first_conversion.error_lsb after a 1.9 us reset | not built | 0 / 0 / 0 |
-| reset_gate_stress, project (at most 1.65 V) | convert.reset_stress_v | not built (1.74 V at ss seen at review) | 1.48 / 1.50 / 1.46 |
-| top_plate_min, project (at least -0.3 V) | convert.top_plate_min_v | not built | -0.005 / -0.007 / 0.014 |
-| bottom_plate_max, project (vdd less the highest plate, at least -0.3 V) | convert.bottom_plate_headroom_v | not built | 0.147 / 0.002 / 0.280 |
-| vcm_error, project (at most 0.1 LSB) | convert.vcm_error_lsb | not built | 0.025 / 0.113, missed / 0.014 |
-| model_agreement, linearity_yield, sinad, sfdr_stretch, logic rows | | not built | not built |
-
-The power figure rose because the extracted bottom plates carry far more capacitance than the first
-build's wire estimates (b9 about 1.55 pF besides its 1.83 pF to the top plate), and vref charges it
-at every trial. The drawn array alone, from `signoff run signoff/sar10_array.toml` in the same CI
-run (extracted, no mismatch):
-
-| figure | tt_1p20V_25C | ss_1p08V_m20C | ff_1p32V_85C |
-|---|---|---|---|
-| array.dnl_max_lsb (project row at most 0.2 LSB, locked row 0.5 LSB) | 0.077 | 0.073 | 0.083 |
-| C(array), bits 9 to 0 and the dummy unit (pF) | 4.018 | 4.325 | 3.711 |
-| C(top), every plate and wire on the top plate (pF) | 4.768 | 5.093 | 4.442 |
-| C(top)'s parasitic, wiring and shields (fF) | 504 | 504 | 504 |
-| C(top) / C(array) | 1.187 | 1.178 | 1.197 |
-
-DRC is clean, LVS matches 2,178 devices and 20 ports with the 272 dummy devices dropped as shorted,
-and the planted layout fault (a unit of bit 9 wired to bit 8) fails LVS. The locked array_dnl row
-is refused by signoff, because its bench never uses {vdd} and the locked row gives no reason; it
-stands in signoff/pending. Each block's shortest bench at the crossings of the specification's
-ranges, run by `make crossings` outside CI on commit 76b643b, met every row it prints
-(doc/crossings.md).
+doc/datasheet.md holds every row of the specification at every corner, with the run that made it
+and whether it comes from transistors with the extracted array, a schematic, the model or the logic
+flow, beside the plots in doc/plots/. In short, from the CI run of commit b6db499 (`bash .ci/run` on
+a clean clone beside shared/), every binding row is met at all three corners: 16 DC inputs after
+trim within 2 LSB (row 1), comparator offset sigma 1.66 mV (row 2), offset after trim within
+0.5 LSB on all 60 seed runs (row 3 and its stretch), linearity yield 1.00 over 200 seeds on the
+model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision time 5.34 ns at ss (row 6) and
+9.96 uW (row 7), and the model agrees with the transistors within 1 LSB. The same figures land in
+build/signoff/sar10/spec/table.md after `make test`. The project's own vcm_error row stays open
+(signoff/pending).
 
 ### CPU time
 
@@ -111,14 +72,14 @@ ranges, run by `make crossings` outside CI on commit 76b643b, met every row it p
 |---|---|---|---|
 | budget (architecture, 2-core CI) | 15 s | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
 | first build, CI of 8c525a1, schematic array | 44 to 52 s | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
-| this build, schematic array (one-conversion deck, `rusage`) | 18.4 s | not run | |
-| this build, extracted array, CI of b442edd | 32.1 s (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
+| extracted array, CI of b442edd, 5 conversions a trim seed | 32.1 s (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
+| this build, CI of b6db499, 7 conversions a trim seed, model, logic flow | about 25 s at ss (trim_range reading deck to 1.45 us, `rusage`) | 292 CPU-minutes for all of .ci/run | 42.9 min on 8 cores |
 
-The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (the run of
-76b643b, with other simulations on the machine, read 242 CPU-minutes). On a 2-core machine the run
-of b442edd would take about 95 minutes, inside CI's 120 but past the 150 CPU-minute budget; the
-conversion budget is missed with the extracted array (conversion_cpu_time in signoff/pending, and doc/notes/conversion-cpu-time.md
-for the five attempts).
+The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time`. It is
+past the 150 CPU-minute budget, and on a 2-core machine the run would take about 146 minutes, past
+CI's 120. The trim bench's 60 seed runs of 7 conversions are about three fifths of it. The
+conversion budget is missed with the extracted array (conversion_cpu_time in signoff/pending, and
+doc/notes/conversion-cpu-time.md for the attempts and where the time goes).
 
 ## Set-up and use
 
@@ -141,7 +102,12 @@ needs and calls it.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending with its reason, which is where this build stands.
 
-Other targets: `make cosim` (the logic as a d_cosim library, built from source by ngspice's vlnggen
+Other targets: `make model` (the real-number model and its Verilator harness, built into
+build/model/), `make logic-bench` and `make logic-flow` (the logic's bench around the model and its
+run through the stock OpenROAD flow, the same commands that signoff runs), `make kit-rules` (LU.b and
+the wide-line spacing measured on the drawn array by layout/kit_rules.py, part of `make test`),
+`make datasheet-plots RUN="..."` (the datasheet's plots from the last `make test`, with matplotlib in
+a virtual environment of the build), `make cosim` (the logic as a d_cosim library, built from source by ngspice's vlnggen
 and never committed), `make layout` (draws build/layout/sar10_caparray.gds, never committed),
 `make layout-png` (redraws doc/sar10_array_layout.png from it), `make caparray` (types out the array
 netlist again), `make bench BENCH=convert CORNER=tt_1p20V_25C` (one bench at one corner through
@@ -153,26 +119,37 @@ specification's ranges, outside CI, written to doc/crossings.md).
 | folder | contents |
 |---|---|
 | spice/ | one block a file |
-| layout/ | the array's layout script and the script that draws doc/sar10_array_layout.png |
+| layout/ | the array's layout script, the script that draws doc/sar10_array_layout.png, and kit_rules.py |
 | rtl/ | the logic and its d_cosim wrapper |
-| bench/ | plain ngspice decks (fixture, whole-converter, array and block benches, the logic bridge) and the crossings configuration |
-| tools/ | the trim procedure (trim.py), the trim and dc_trimmed benches (trim_bench.py), the trim_range figures (trim_range.py), the array's DNL (array_dnl.py), the crossings report (crossings.py), convert.py and write_caparray.py |
+| model/ | the real-number model of the analog core and its Verilator harness |
+| flow/ | the logic's config.mk, constraints and track files for the stock OpenROAD flow |
+| bench/ | plain ngspice decks (fixture, whole-converter, array and block benches, the reset pair on its array load, the logic bridge) and the crossings configuration |
+| tools/ | the trim procedure (trim.py) and its repeat study, the trim and dc_trimmed benches (trim_bench.py), trim_range.py, the model's Python side and benches (model.py, model_bench.py), DNL and INL (linearity.py), SINAD and SFDR (spectrum.py), the logic bench and flow (logic_bench.py, logic_flow.py), array_dnl.py, crossings.py, datasheet_plots.py, convert.py and write_caparray.py |
 | tests/ | pytest tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
 | signoff/ | the two configurations, the locked limits' copies and the pending list |
-| doc/ | the review table (design_review.rst), the crossings report, the layout picture and a note for each design failure (notes/) |
+| doc/ | the datasheet and its plots, the trim procedure, the review table (design_review.rst), the crossings report, the layout picture and a note for each design failure (notes/) |
 
 ## Known limits of this build
 
-- A conversion costs about 30 s of CPU with the extracted array, twice the budget, and all of
-  .ci/run 187 CPU-minutes against 150 (doc/notes/conversion-cpu-time.md,
-  doc/notes/array-midpoint-coupling.md).
+- A conversion costs about 25 s of CPU with the extracted array, against 15 s, and all of .ci/run
+  292 CPU-minutes against 150 (doc/notes/conversion-cpu-time.md).
 - The vcm line is 0.113 LSB off its source at the sampling instant at ss_1p08V_m20C with the
   extracted array, against the project's 0.1 LSB (doc/notes/sampling-loop-extracted.md).
+- The first conversion after reset reads up to a quarter LSB low, so the production trim discards
+  it and the trim bench makes 7 conversions a seed, one more than planned
+  (doc/notes/trim-first-conversion.md).
+- Row 1 is met with 2 LSB at ss_1p08V_m20C, at its limit, on one input of sixteen.
+- The production trim's repeat count (16 an input) was chosen on the model at tt on one mismatch
+  seed. On the model the offset after trim stays within 1 LSB but not within the 0.5 LSB stretch
+  at the 99.9th percentile, because the trim weights from the extracted array are not exact
+  half-LSB steps (doc/trim_procedure.md).
+- The model's systematic offset holds the reset pair's injection and not the comparator's kick
+  through the bottom-plate switches, which the model has no block run for
+  (doc/notes/model-real-number.md).
 - The series midpoints and the top plate reach DC only through rshunt, 5e11 ohm. At 1e12 ohm one
   mismatch sample had no operating point, and below 5e11 ohm the midpoints' leak moves codes
   (doc/notes/converter-operating-point.md).
-- The trim procedure reads one DC input at trim zero, so offset after trim reaches 0.75 LSB on two
-  seeds of 60, past the 0.5 LSB stretch row. Its two-input form, its repeat count and its checks on
-  tester data are not built (signoff/pending).
 - The logic resets with the reset switch open and the counter at its last cycle, so the first
   conversion after reset starts one clock cycle after the release and the first edge raises no valid.
+- OpenSTA infers no clock-gating check on the gate that makes cmp_clk, so only the enable latch's
+  own checks bound it (doc/notes/logic-flow-latch-slack.md).

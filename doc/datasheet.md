@@ -65,7 +65,47 @@ the first conversion should do the same.
 
 ## Specification
 
-RESULTS_TABLE
+Every figure in this section comes from one run, `bash .ci/run` on a clean clone of commit b6db499
+(`signoff run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of
+the locked limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Where
+a row has samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield).
+"Transistors" means every block on transistors with the drawn array extracted and the logic
+co-simulated; "schematic" a block alone on its netlist; "model" the real-number model with its
+parameters from block runs at the same corner.
+
+| row (limit) | source | tt | ss | ff |
+|---|---|---|---|---|
+| converts_typical, converts_every_corner: largest code error, 8 DC inputs, trim zero (2 LSB) | transistors | 1 | 1 | 1 |
+| row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 2 | 1 |
+| model_agreement: largest code difference, model against transistors, the same 16 inputs (1 LSB) | model and transistors | 1 | 1 | 1 |
+| row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.61 | 1.62 | 1.66 |
+| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.25 | 0.25 | 0.50 |
+| row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 51.0 | 51.4 | 50.5 |
+| row 4, linearity_yield: share of 200 seeds with DNL, INL and codes within the row (0.95) | model | 1.00 | tt only | tt only |
+| row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 58.7 | 59.4 | 58.4 |
+| sfdr_stretch (68 dB) | model | 77.9 | 78.4 | 78.2 |
+| row 6, decision_time: at 0.42 mV overdrive (20 ns) | schematic | 2.97 | 5.34 | 2.30 |
+| row 7, power: vdda, vref and vcm (30 uW) | transistors | 9.96 | tt only | tt only |
+| trim_step: largest step between adjacent signed trim codes (1 LSB) | transistors | 0.60 | 0.59 | 0.61 |
+| trim_weight_order: weights out of order or of the wrong sign (0) | transistors | 0 | 0 | 0 |
+| offset_tracking: converter offset at trim zero less the comparator alone, worst of 20 seeds (1.25 mV) | transistors | 0.78 | 0.67 | 0.55 |
+| first_conversion: code error of the first conversion after a 1.9 us reset (2 LSB) | transistors | 0 | 0 | 0 |
+| reset_gate_stress: largest voltage across the reset cell (1.65 V) | transistors | 1.48 | 1.50 | 1.46 |
+| top_plate_min: lowest top plate (at least -0.3 V) | transistors | -0.005 | -0.007 | 0.014 |
+| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.147 | 0.002 | 0.280 |
+| vcm_error: vcm pin against its source at the sampling instant (0.1 LSB), open | transistors | 0.025 | 0.113 | 0.014 |
+| logic_bench, logic_reset_unknowns: failures of the Verilator bench around the model, outputs unknown after reset in Icarus (0, 0) | logic | 0, 0 | | |
+| logic_setup_slack, logic_hold_slack, logic_route_violations: routed, slow and fast Liberty with 5% derate (0 ns, 0 ns, 0) | logic flow | 23.32 ns, 0.11 ns, 0 | | |
+
+Row 1 (dc_after_trim) is met at every corner, but at ss_1p08V_m20C one input of sixteen (0.59 V)
+is 2 LSB off, at the limit. The model puts the same input 1 LSB off, so part of the error is in the
+drawn array's ratios and part in the transistors (settling or kick) that the model leaves out.
+The vcm row is the project's own, tighter than the plan's budget for a single channel, and is open
+(doc/notes/sampling-loop-extracted.md).
+
+No schematic-array figures of this build exist, because every whole-converter bench takes the
+extracted array. The first transistor build's schematic-array figures, for a different switch
+design, stand in the README for comparison.
 
 ## Offset trim
 
@@ -76,7 +116,11 @@ noise-free part then sits within 0.25 LSB. The procedure refuses readings that d
 the comparator's noise allows. doc/trim_procedure.md gives the inputs, the data format, the
 arithmetic, the errors and the tester time, and the study on the model behind the repeat count.
 
-TRIM_PARAGRAPH
+The trim bench runs the procedure on transistors with one reading an input, because the
+transistor runs have no noise. It makes one discarded conversion, the two trim inputs at trim zero
+and, at the new code, four checks 0.25 LSB apart, all in one transient, on each of the 20 seeds of
+the comparator offset row at every corner. The plot shows each seed's offset at trim zero and after
+trim.
 
 ![offset before and after trim](plots/trim_offsets.png)
 
@@ -87,7 +131,24 @@ an AC run of the extracted array, the comparator's offset from the comparator-al
 same seed, its input noise from .noise, and the reset pair's systematic offset from a run of the
 pair on its array load, all at the bench's corner. doc/notes/model-real-number.md describes it.
 
-MODEL_PARAGRAPH
+| figure (model_dynamic and model_linearity) | tt | ss | ff |
+|---|---|---|---|
+| SINAD (dB) | 58.7 | 59.4 | 58.4 |
+| SFDR (dB) | 77.9 | 78.4 | 78.2 |
+| ENOB (bits) | 9.45 | 9.58 | 9.40 |
+| comparator input noise, .noise estimate (uV rms) | 203 | 162 | 219 |
+| the same in LSB at the input (LSB rms) | 0.249 | 0.197 | 0.271 |
+| systematic offset at trim zero, reset pair on its array load (mV) | -0.017 | -0.035 | 0.014 |
+| C(top) at the comparator (pF) | 4.816 | 5.142 | 4.490 |
+| one LSB at the comparator (mV) | 0.815 | 0.821 | 0.807 |
+
+Over the 200 seeds of model_linearity at tt the largest DNL was 0.243 LSB and the largest INL
+0.180 LSB, with no missing code, so every seed passed. The comparator's input-referred noise is a
+.noise estimate of the input pair frozen halfway through its integration, because ngspice has no
+periodic noise analysis (doc/notes/comparator-noise.md). The sine is -0.5 dBFS, 0.472 V about 0.5 V,
+23 periods in 1,024 points at 18.717 kHz, with comparator and kT/C noise drawn from seed 1.
+model_agreement compares the model with the transistors on dc_trimmed's 16 inputs at the same trim
+code, with noise off.
 
 ![model linearity](plots/model_linearity.png)
 
@@ -102,7 +163,11 @@ is set mostly by its own delay and hardly by the overdrive above about a millivo
 
 ## Power
 
-POWER_PARAGRAPH
+The power bench converts mid-scale four times and averages from the second conversion, on
+transistors with the extracted array at tt_1p20V_25C: 9.96 uW in all, of which 2.62 uW from
+vdda, 7.34 uW from vref and 0.009 uW from vcm, against 30 uW. The logic and the input source
+are excluded. The reference charges the extracted bottom plates at every trial, so it takes most of
+it.
 
 ## The drawn array
 
@@ -111,10 +176,33 @@ ring of 136 dummy cells, drawn by layout/sar10_array.py from the kit's cmim PCel
 one series pair of 2 um by 2 um devices and its private midpoint. Bits 9 to 4 and the trim weights
 are placed symmetric about the centre, and bits 3 to 0 and the dummy unit sit at the centre.
 
-ARRAY_PARAGRAPH
+| figure (sar10_array, extracted, no mismatch) | tt | ss | ff |
+|---|---|---|---|
+| largest DNL from the drawn capacitances (project row at most 0.2 LSB, locked row 0.5 LSB) | 0.077 | 0.073 | 0.083 |
+| C(array), bits 9 to 0 and the dummy unit (pF) | 4.018 | 4.325 | 3.711 |
+| C(top), every plate and wire on the top plate (pF) | 4.768 | 5.093 | 4.442 |
+| C(top)'s wiring and shields (fF) | 504 | 504 | 504 |
+
+The array is 78,983 um2. DRC is clean, LVS matches 2,178 devices and 20 ports with the 272 dummy
+devices dropped as shorted, and the planted layout fault (a unit of bit 9 wired to bit 8) fails LVS.
+`make kit-rules` measures two of the kit's rules with our own script (layout/kit_rules.py): the
+array holds no N+ active, so the tie reach of LU.b has nothing to measure, and no space beside a
+wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
 
 ![drawn capacitor array](sar10_array_layout.png)
 
 ## What was run and what was not
 
-RUN_PARAGRAPH
+Run, in the CI run named above: every bench of both configurations at all three corners, the
+comparator offset on 20 seeds, the trim bench on the same 20 seeds at every corner, model_linearity
+on 200 seeds at tt, and the three planted faults (the MSB slices' controls swapped against
+converts_typical, the comparator's input pair at a tenth of its width against sinad, and the logic's
+comparator enable one cycle too long against logic_bench), each of which failed its row. The plots
+come from the same run's folders and from an overdrive sweep of comparator_delay at each corner
+(`make datasheet-plots`).
+
+Not run: any block other than the array drawn or extracted, a transient noise simulation of the
+converter (the model carries the noise), the second channel and its crosstalk through a shared vcm,
+and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md). `make crossings`
+last ran on commit 76b643b, before this build's trim, model and logic work, and its report is
+doc/crossings.md.

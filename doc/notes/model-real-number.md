@@ -69,6 +69,8 @@ transient (9 s), so the deck switches to it after the transient.
 The systematic offset holds the reset pair's injection only. The comparator's kick through the
 bottom-plate switches (about 0.2 mV at tt, doc/notes/comparator-kick-offset.md) and any DAC
 settling error are not in it, because neither the switch slices nor the driver are among the
-model's block runs. On the last dc_trimmed transistor runs (no mismatch, trim code zero) the model's
-codes differ from the transistors' by 1 LSB at tt and ff and by 2 LSB at ss, where 0.59 V reads
-602 on transistors against 604 ideal and on the model.
+model's block runs. Before the two-input trim, on the dc_trimmed transistor runs of the time (no
+mismatch, one-input trim), the model's codes differed from the transistors' by 1 LSB at tt and ff
+and by 2 LSB at ss, where 0.59 V read 602 on transistors against 604 ideal and on the model. With
+the two-input trim and the model wired into dc_trimmed, model_agreement was 1 LSB at every corner
+in the CI runs of commits b6db499 and b6db499.

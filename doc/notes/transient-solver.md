@@ -1,4 +1,4 @@
-# Transient solver: KLU in place of Sparse
+# Timestep too small in two trim runs
 
 The CI run of commit b6db499 (`bash .ci/run` on a clean clone) lost two trim seeds to ngspice
 stopping with "Timestep too small": tt_1p20V_25C seed 4 at 3.603 us, 2.6 ns after the comparator
@@ -6,14 +6,27 @@ clock edge of bit 2 in the third conversion, and ss_1p08V_m20C seed 13 at 8.404 
 with node xcore.xcmp.clk_n". The trim bench now makes 7 conversions a seed at inputs a quarter LSB
 off a code transition, and no earlier CI run had stopped this way with the same circuits.
 
-Both decks ran again from their run folders as batch decks, to 3.8 us and 8.51 us. Under Sparse the
-tt seed stopped at the same time point, and again with itl4 = 50. With KLU both ran through, as they
-did with gmin at 1e-13. KLU was also the faster (77 s against 91 s to the failure point at tt, and
-179 s against 223 s for the gmin run at ss), so every simulation now takes KLU from [spice] in
-signoff/sar10.toml. KLU gives no .noise result, so bench/comparator_noise.spice switches back to
-Sparse before its noise analysis (202.6 uV rms at tt, against 203.6 uV from the same deck under
-Sparse with its transient).
+Both decks ran again from their run folders as batch decks, to 3.8 us and 8.51 us.
 
-The failures are a property of the solver's path, not of the circuit, and a different pivot order
-only moves where such a point can fall. The CI run after the change is what shows whether another
-seed stops.
+| run (tt seed 4, then ss seed 13) | tt | ss |
+|---|---|---|
+| as in CI: Sparse, gmin 1e-12 | stopped at 3.603 us | not run again |
+| itl4 = 50 | stopped at 3.603 us | not run |
+| KLU | ran through, 77 s | ran through, 179 s |
+| gmin = 1e-13 | ran through, 94 s | ran through, 223 s |
+
+KLU was the faster, so the next commit (679e752) put every simulation on KLU and took Sparse back
+for the noise analysis only, which KLU does not support. Its CI run was stopped part way. With KLU
+the operating point failed at ff_1p32V_85C in nearly every run (gmin and source stepping both
+failed, so ngspice fell back to a transient operating point, which leaves latches undefined), a
+trim_range reading at ff took 90 to 130 s instead of 10 s, and vcm_error at ss moved from 0.113 to
+0.149 LSB. KLU is therefore dropped, and [spice] in signoff/sar10.toml sets gmin to 1e-13 instead
+of the default 1e-12. That is a tenth of the conductance ngspice puts across each junction, so it
+takes the circuit closer to itself, not further. The operating point at ff converges with it
+(trim_range reading 0 at ff read 0.0289 mV against 0.0291 mV before).
+
+Note that vcm_error, at about 0.1 mV, lies near the solver's own tolerance on a 0.5 V node (reltol
+1e-4 gives 50 uV), which is why a change of solver moved it by a third.
+
+The failures are a property of the solver's path, not of the circuit, and another setting only
+moves where such a point can fall. The CI run after the change shows whether another seed stops.
