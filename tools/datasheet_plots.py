@@ -45,7 +45,7 @@ def figures_of(log):
 def save(figure, path, run):
     figure.text(0.99, 0.005, run, ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
     plt.close(figure)
 
 
@@ -93,6 +93,7 @@ def sine_spectrum(spec, out, run):
 
 def trim_offsets(spec, out, run):
     figure, axis = plt.subplots(figsize=(7, 3.6))
+    missing = []
     for shift, corner in enumerate(CORNERS):
         samples = sorted(spec.glob(f"trim/{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
         if not samples:
@@ -100,6 +101,10 @@ def trim_offsets(spec, out, run):
         seeds, before, after = [], [], []
         for folder in samples:
             values = figures_of(folder / "command.log")
+            # a seed whose run failed has no figure; it is named on the plot, never dropped quietly
+            if "offset_before_lsb" not in values or "offset_after_lsb" not in values:
+                missing.append(folder.name)
+                continue
             seeds.append(int(folder.name.rsplit("_", 1)[1]) + (shift - 1) * 0.2)
             before.append(values["offset_before_lsb"])
             after.append(values["offset_after_lsb"])
@@ -108,7 +113,11 @@ def trim_offsets(spec, out, run):
     axis.axhspan(-1, 1, color="0.9", zorder=0)
     axis.set_xlabel("mismatch seed")
     axis.set_ylabel("offset (LSB)")
-    axis.set_title("Transistors, extracted array: offset before and after the production trim", fontsize=9)
+    title = "Transistors, extracted array: offset before and after the production trim"
+    if missing:
+        print(f"datasheet_plots.py: no trim figures in {', '.join(missing)}", file=sys.stderr)
+        title += f"\n(no figure from {', '.join(missing)})"
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=6, ncol=3)
     axis.grid(True, lw=0.3)
     save(figure, out / "trim_offsets.png", run)

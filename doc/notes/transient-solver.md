@@ -1,4 +1,4 @@
-# Timestep too small in two trim runs
+# Timestep too small in trim runs
 
 The CI run of commit b6db499 (`bash .ci/run` on a clean clone) lost two trim seeds to ngspice
 stopping with "Timestep too small": tt_1p20V_25C seed 4 at 3.603 us, 2.6 ns after the comparator
@@ -15,18 +15,22 @@ Both decks ran again from their run folders as batch decks, to 3.8 us and 8.51 u
 | KLU | ran through, 77 s | ran through, 179 s |
 | gmin = 1e-13 | ran through, 94 s | ran through, 223 s |
 
-KLU was the faster, so the next commit (679e752) put every simulation on KLU and took Sparse back
-for the noise analysis only, which KLU does not support. Its CI run was stopped part way. With KLU
-the operating point failed at ff_1p32V_85C in nearly every run (gmin and source stepping both
-failed, so ngspice fell back to a transient operating point, which leaves latches undefined), a
-trim_range reading at ff took 90 to 130 s instead of 10 s, and vcm_error at ss moved from 0.113 to
-0.149 LSB. KLU is therefore dropped, and [spice] in signoff/sar10.toml sets gmin to 1e-13 instead
-of the default 1e-12. That is a tenth of the conductance ngspice puts across each junction, so it
-takes the circuit closer to itself, not further. The operating point at ff converges with it
-(trim_range reading 0 at ff read 0.0289 mV against 0.0291 mV before).
+KLU was the faster, so commit 679e752 put every simulation on KLU and took Sparse back for the
+noise analysis only, which KLU does not support. Its CI run was stopped part way. With KLU the
+operating point failed at ff_1p32V_85C in nearly every run (gmin and source stepping both failed,
+so ngspice fell back to a transient operating point, which leaves latches undefined), a trim_range
+reading at ff took 90 to 130 s instead of 10 s, and vcm_error at ss moved from 0.113 to 0.149 LSB.
+
+Commit ceb5622 then set gmin to 1e-13 for every simulation. Its CI run, stopped once the trim bench
+at tt was through, ran tt seed 4 through but stopped dc_trimmed at ff_1p32V_85C and tt seed 18
+the same way, both of which had run through at the default gmin. A different setting only moves
+where such a point falls.
+
+So [spice] keeps the default gmin, and tools/trim_bench.py, whose seeds are the longest runs, runs a
+seed again from the start with `.option gmin=1e-13` after the sign-off header when its transient
+stops with "timestep too small". Every figure still comes from one whole run at the same reltol,
+and the seed prints solver_reruns = 1. A second stop fails the seed. The plain decks have never
+stopped this way.
 
 Note that vcm_error, at about 0.1 mV, lies near the solver's own tolerance on a 0.5 V node (reltol
 1e-4 gives 50 uV), which is why a change of solver moved it by a third.
-
-The failures are a property of the solver's path, not of the circuit, and another setting only
-moves where such a point can fall. The CI run after the change shows whether another seed stops.
