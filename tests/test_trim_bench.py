@@ -109,7 +109,7 @@ class IdealRun:
         self.trim_lsb = 0.5 * code * (-1 if levels["vtrim_sign"] > 0 else 1)
         return "\n".join(self.codes(range(3, len(self.inputs))) + [mark])
 
-    def close(self, check=True):
+    def close(self):
         pass
 
 
@@ -216,41 +216,3 @@ def test_trim_bench_tells_the_procedure_which_code_came_from_which_input(monkeyp
                         lambda self, mark: f"msb_difference 100\n{result(0, 0)}\n{result(1, 306)}\n{result(2, 308)}\n{mark}")
     figures = trim_bench.trim_figures(SETUP)
     assert (figures["trim_sign"], figures["trim_code"]) == (0, 1)
-
-
-class StoppingRun(IdealRun):
-    """An ideal run whose transient stops with 'timestep too small' unless gmin is lowered."""
-
-    def read_until(self, mark):
-        if trim_bench.RERUN_OPTIONS not in self.text:
-            # as PausedRun does, the output is checked before it is returned
-            trim_bench.check_output("trim.spice", "doAnalyses: TRAN:  Timestep too small; time = 3.6e-06\n" + mark)
-        return super().read_until(mark)
-
-
-def test_a_seed_that_stops_runs_again_with_lower_gmin(monkeypatch):
-    IdealRun.runs = []
-    monkeypatch.setattr(trim_bench, "PausedRun", lambda setup, name, text: StoppingRun(setup, name, text, 2.3))
-    monkeypatch.setattr(trim_bench, "comparator_offset_mv", lambda setup: -1.9)
-    figures = trim_bench.trim_figures(SETUP)
-    first, second = IdealRun.runs
-    assert trim_bench.RERUN_OPTIONS not in first.text and trim_bench.RERUN_OPTIONS in second.text
-    assert figures["solver_reruns"] == 1
-    assert (figures["trim_sign"], figures["trim_code"]) == (0, 5)
-
-
-def test_a_seed_that_stops_twice_fails(monkeypatch):
-    class AlwaysStopping(IdealRun):
-        def read_until(self, mark):
-            trim_bench.check_output("trim.spice", "doAnalyses: TRAN:  Timestep too small; time = 3.6e-06\n" + mark)
-
-    monkeypatch.setattr(trim_bench, "PausedRun", lambda setup, name, text: AlwaysStopping(setup, name, text))
-    monkeypatch.setattr(trim_bench, "comparator_offset_mv", lambda setup: -1.9)
-    with pytest.raises(trim_bench.SolverStop, match="Timestep too small"):
-        trim_bench.trim_figures(SETUP)
-
-
-def test_a_seed_that_runs_through_is_not_run_again(ideal_run):
-    ideal_run(0.0)
-    figures = trim_bench.trim_figures(SETUP)
-    assert len(IdealRun.runs) == 1 and figures["solver_reruns"] == 0

@@ -35,15 +35,6 @@ class BenchError(RuntimeError):
     pass
 
 
-class SolverStop(BenchError):
-    """ngspice gave up on a time point ('timestep too small')."""
-
-
-# A seed whose transient stops this way runs again from the start with a tenth of the default
-# gmin (doc/notes/transient-solver.md).
-RERUN_OPTIONS = ".option gmin=1e-13"
-
-
 def environment():
     try:
         return {
@@ -153,8 +144,6 @@ def prepare_run(setup, name, text):
 
 def check_output(deck, output):
     for line in output.splitlines():
-        if "timestep too small" in line.lower():
-            raise SolverStop(f"ngspice stopped on {deck}: {line.strip()}")
         if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
             raise BenchError(f"ngspice reported an error on {deck}: {line.strip()}")
 
@@ -206,7 +195,7 @@ class PausedRun:
         self.process.stdin.flush()
         return self.read_until(mark)
 
-    def close(self, check=True):
+    def close(self):
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -217,8 +206,7 @@ class PausedRun:
         self.transcript.append(rest)
         self.process.wait()
         self.log.write_text("".join(self.transcript))
-        if check:
-            check_output(self.deck, rest)
+        check_output(self.deck, rest)
 
 
 def trim_commands(sign, steps, vdd):
@@ -279,38 +267,25 @@ def trimmed_conversions(setup, name, checks, figures):
     # made at the lower input and discarded, as the tester does.
     inputs = [tester_inputs[0], *tester_inputs, *checks]
     trim_indices = range(1, 1 + len(tester_inputs))
-
-    def one_run(run_name, header_lines):
-        run = PausedRun(setup, run_name, conversion_deck(
-            "conversions at trim code zero, then after trim", inputs, header_lines,
-            pause_after=trim_indices[-1]))
-        try:
-            output = run.read_until(PAUSE_MARK)
-            trim_codes = parse_results(output, trim_indices)
-
-            # one reading an input, because the transistor runs have no noise
-            offset, sign, steps = trim.procedure(list(zip(tester_inputs, trim_codes)), vref, repeats=1)
-
-            # gain from the input to the comparator, from the MSB trial of the first conversion
-            gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - inputs[0])
-
-            indices = range(trim_indices[-1] + 1, len(inputs))
-            output = run.send(trim_commands(sign, steps, setup["vdd"]) + result_lines(indices), DONE_MARK)
-            codes = parse_results(output, indices)
-        except BaseException:
-            run.close(check=False)
-            raise
-        run.close()
-        return offset, sign, steps, gain, codes
-
+    run = PausedRun(setup, name, conversion_deck(
+        "conversions at trim code zero, then after trim", inputs, signoff_includes(setup),
+        pause_after=trim_indices[-1]))
     try:
-        offset, sign, steps, gain, codes = one_run(name, signoff_includes(setup))
-        figures["solver_reruns"] = 0
-    except SolverStop as stop:
-        print(f"trim_bench.py: {stop}; the seed runs again with {RERUN_OPTIONS}", file=sys.stderr)
-        offset, sign, steps, gain, codes = one_run(f"{name}_rerun", [*signoff_includes(setup), RERUN_OPTIONS])
-        figures["solver_reruns"] = 1
-    lsb_at_comparator_mv = gain * vref / CODES * 1000
+        output = run.read_until(PAUSE_MARK)
+        trim_codes = parse_results(output, trim_indices)
+
+        # one reading an input, because the transistor runs have no noise
+        offset, sign, steps = trim.procedure(list(zip(tester_inputs, trim_codes)), vref, repeats=1)
+
+        # gain from the input to the comparator, from the MSB trial of the first conversion
+        gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - inputs[0])
+        lsb_at_comparator_mv = gain * vref / CODES * 1000
+
+        indices = range(trim_indices[-1] + 1, len(inputs))
+        output = run.send(trim_commands(sign, steps, setup["vdd"]) + result_lines(indices), DONE_MARK)
+        codes = parse_results(output, indices)
+    finally:
+        run.close()
 
     figures["offset_before_lsb"] = offset
     figures["converter_offset_mv"] = -offset * lsb_at_comparator_mv

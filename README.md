@@ -57,10 +57,11 @@ signoff/pending lists every row and part that is open.
 
 doc/datasheet.md holds every row of the specification at every corner, with the run that made it
 and whether it comes from transistors with the extracted array, a schematic, the model or the logic
-flow, beside the plots in doc/plots/. In short, from the CI run of commit b6db499 (`bash .ci/run` on
-a clean clone beside shared/), every binding row is met at all three corners: 16 DC inputs after
+flow, beside the plots in doc/plots/. In short, from the CI run of commit d13f708 (`bash .ci/run` on
+a clean clone beside shared/), every binding row that gave a value is met at all three corners: 16 DC inputs after
 trim within 2 LSB (row 1), comparator offset sigma 1.66 mV (row 2), offset after trim within
-0.5 LSB on all 60 seed runs (row 3 and its stretch), linearity yield 1.00 over 200 seeds on the
+0.5 LSB on the 58 of 60 seed runs that ran through (row 3 and its stretch; the other two stop in
+ngspice with "timestep too small" and stand in signoff/pending), linearity yield 1.00 over 200 seeds on the
 model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision time 5.34 ns at ss (row 6) and
 9.96 uW (row 7), and the model agrees with the transistors within 1 LSB. The same figures land in
 build/signoff/sar10/spec/table.md after `make test`. The project's own vcm_error row stays open

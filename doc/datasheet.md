@@ -65,9 +65,12 @@ the first conversion should do the same.
 
 ## Specification
 
-Every figure in this section comes from one run, `bash .ci/run` on a clean clone of commit b6db499
+Every figure in this section comes from `bash .ci/run` on a clean clone of commit d13f708
 (`signoff run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of
-the locked limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Where
+the locked limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). The
+run of commit b6db499 gave the same figures to the printed digit, and the later commits change only
+this document, the README, the notes and the trim bench's rerun of a stopped seed, which was taken
+out again. Where
 a row has samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield).
 "Transistors" means every block on transistors with the drawn array extracted and the logic
 co-simulated; "schematic" a block alone on its netlist; "model" the real-number model with its
@@ -79,7 +82,7 @@ parameters from block runs at the same corner.
 | row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 2 | 1 |
 | model_agreement: largest code difference, model against transistors, the same 16 inputs (1 LSB) | model and transistors | 1 | 1 | 1 |
 | row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.61 | 1.62 | 1.66 |
-| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.25 | 0.25 | 0.50 |
+| row 3, offset_after_trim: offset after trim, worst of the seeds that ran through, 19, 19 and 20 of 20 (1 LSB, stretch 0.5 LSB), open | transistors | 0.25 | 0.25 | 0.50 |
 | row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 51.0 | 51.4 | 50.5 |
 | row 4, linearity_yield: share of 200 seeds with DNL, INL and codes within the row (0.95) | model | 1.00 | tt only | tt only |
 | row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 58.7 | 59.4 | 58.4 |
@@ -88,7 +91,7 @@ parameters from block runs at the same corner.
 | row 7, power: vdda, vref and vcm (30 uW) | transistors | 9.96 | tt only | tt only |
 | trim_step: largest step between adjacent signed trim codes (1 LSB) | transistors | 0.60 | 0.59 | 0.61 |
 | trim_weight_order: weights out of order or of the wrong sign (0) | transistors | 0 | 0 | 0 |
-| offset_tracking: converter offset at trim zero less the comparator alone, worst of 20 seeds (1.25 mV) | transistors | 0.78 | 0.67 | 0.55 |
+| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV), open | transistors | 0.78 | 0.67 | 0.55 |
 | first_conversion: code error of the first conversion after a 1.9 us reset (2 LSB) | transistors | 0 | 0 | 0 |
 | reset_gate_stress: largest voltage across the reset cell (1.65 V) | transistors | 1.48 | 1.50 | 1.46 |
 | top_plate_min: lowest top plate (at least -0.3 V) | transistors | -0.005 | -0.007 | 0.014 |
@@ -101,7 +104,7 @@ Row 1 (dc_after_trim) is met at every corner, but at ss_1p08V_m20C one input of 
 is 2 LSB off, at the limit. The model puts the same input 1 LSB off, so part of the error is in the
 drawn array's ratios and part in the transistors (settling or kick) that the model leaves out.
 The vcm row is the project's own, tighter than the plan's budget for a single channel, and is open
-(doc/notes/sampling-loop-extracted.md).
+(doc/notes/sampling-loop-extracted.md). Its figure, about 0.1 mV, lies near the solver's tolerance.
 
 No schematic-array figures of this build exist, because every whole-converter bench takes the
 extracted array. The first transistor build's schematic-array figures, for a different switch
@@ -119,8 +122,10 @@ arithmetic, the errors and the tester time, and the study on the model behind th
 The trim bench runs the procedure on transistors with one reading an input, because the
 transistor runs have no noise. It makes one discarded conversion, the two trim inputs at trim zero
 and, at the new code, four checks 0.25 LSB apart, all in one transient, on each of the 20 seeds of
-the comparator offset row at every corner. The plot shows each seed's offset at trim zero and after
-trim.
+the comparator offset row at every corner. Two of the 60 seed runs (tt_1p20V_25C seed 4 and
+ss_1p08V_m20C seed 13) stop in ngspice with "timestep too small" and give no figure, so rows 3 and
+offset_tracking stand open in signoff/pending with the figures of the other 58
+(doc/notes/transient-solver.md). The plot shows each seed's offset at trim zero and after trim.
 
 ![offset before and after trim](plots/trim_offsets.png)
 
@@ -131,7 +136,7 @@ an AC run of the extracted array, the comparator's offset from the comparator-al
 same seed, its input noise from .noise, and the reset pair's systematic offset from a run of the
 pair on its array load, all at the bench's corner. doc/notes/model-real-number.md describes it.
 
-| figure (model_dynamic and model_linearity) | tt | ss | ff |
+| figure (model_dynamic) | tt | ss | ff |
 |---|---|---|---|
 | SINAD (dB) | 58.7 | 59.4 | 58.4 |
 | SFDR (dB) | 77.9 | 78.4 | 78.2 |

@@ -73,4 +73,4 @@ model's block runs. Before the two-input trim, on the dc_trimmed transistor runs
 mismatch, one-input trim), the model's codes differed from the transistors' by 1 LSB at tt and ff
 and by 2 LSB at ss, where 0.59 V read 602 on transistors against 604 ideal and on the model. With
 the two-input trim and the model wired into dc_trimmed, model_agreement was 1 LSB at every corner
-in the CI runs of commits b6db499 and b6db499.
+in the CI runs of commits b6db499 and d13f708.

@@ -26,11 +26,13 @@ at tt was through, ran tt seed 4 through but stopped dc_trimmed at ff_1p32V_85C 
 the same way, both of which had run through at the default gmin. A different setting only moves
 where such a point falls.
 
-So [spice] keeps the default gmin, and tools/trim_bench.py, whose seeds are the longest runs, runs a
-seed again from the start with `.option gmin=1e-13` after the sign-off header when its transient
-stops with "timestep too small". Every figure still comes from one whole run at the same reltol,
-and the seed prints solver_reruns = 1. A second stop fails the seed. The plain decks have never
-stopped this way.
+Commit d13f708 kept the default gmin and let tools/trim_bench.py run a stopped seed again from the
+start with `.option gmin=1e-13`. Both seeds then ran through (tt seed 4: offset after trim 0 LSB,
+tracking 0.47 mV; ss seed 13: 0 LSB, 0.33 mV), but signoff voided both runs, because the command's
+output reports the first stop, and any ngspice error voids a run. Hiding that report would defeat the
+check, so the rerun was taken out again. The two seed runs stand in signoff/pending under
+offset_after_trim and offset_tracking, with the figures of the other 58, after these three
+attempts. Every other figure of the runs of b6db499 and d13f708 is the same to the printed digit.
 
 Note that vcm_error, at about 0.1 mV, lies near the solver's own tolerance on a 0.5 V node (reltol
 1e-4 gives 50 uV), which is why a change of solver moved it by a third.
