@@ -41,6 +41,9 @@ alter @vtop[acmag] = 1
 ac lin 1 1e6 1e6
 let femtofarads = -imag(vtop#branch)/(2*pi*1e6)*1e15
 echo "array_reading top $&femtofarads"
+
+* run time for tools/cpu_table.py, elapsed seconds of this single-thread run
+rusage totalcputime
 .endc
 
 .end

@@ -54,6 +54,9 @@ echo "decision_ns = $&decision_ns"
 meas tran charge integ vdd#branch from=100n to=300n
 let energy_fj = -charge*level/2*1e15
 echo "energy_fj = $&energy_fj"
+
+* run time for tools/cpu_table.py, elapsed seconds of this single-thread run
+rusage totalcputime
 .endc
 
 .end

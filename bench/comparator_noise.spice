@@ -48,6 +48,9 @@ noise v(sense) vinp dec 20 1k $bandwidth
 setplot noise2
 let noise_uv_rms = inoise_total*1e6
 echo "noise_uv_rms = $&noise_uv_rms"
+
+* run time for tools/cpu_table.py, elapsed seconds of this single-thread run
+rusage totalcputime
 .endc
 
 .end

@@ -5,12 +5,17 @@ Xdut inp inn clk cmp vdd 0 sar10_comparator
 Vdd vdd 0 {vdd}
 
 * inputs from the array and C(ref) impedances
+* tools/comparator_offset.py sets c_top to the extracted array's C(top) at the corner; C(ref) is
+* matched to it. The 20 fF are the core's top-plate and ref wires.
+.param c_top=4.77p
 Vcm cm 0 {vcm}
 Vdiff top_src cm dc 0
 Rtop top_src inp 2k
-Ctop inp 0 3.9p
+Ctop inp 0 {c_top}
+Cw_top inp 0 20f
 Rref cm inn 2k
-Cref inn 0 3.9p
+Cref inn 0 {c_top}
+Cw_ref inn 0 20f
 
 * one precharge and one evaluation per run
 Vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 39.9n 100n)

@@ -159,6 +159,9 @@ while k <= 22
 end
 echo "reset_stress_v = $&reset_stress_v"
 echo "most stressed reset device: $stress_worst"
+
+* run time for tools/cpu_table.py, elapsed seconds of this single-thread run
+rusage totalcputime
 .endc
 
 .end

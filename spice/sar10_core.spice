@@ -12,9 +12,6 @@ Xcmp ref top cmp_clk cmp vdda vssa sar10_comparator
 * top-plate reset pair and C(ref)
 Xreset top ref vcm vref top_rst vdda vssa sar10_topreset
 
-* capacitor and trim array
-Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 vssa sar10_caparray
-
 * sampling switch timing
 Xdriver smp trim_sign vref tgn tgp conv convb phase vref_sw gnd_sw vdda vssa sar10_smpdriver
 
@@ -49,6 +46,11 @@ Xtrim3 t3 vref phase trim3 vdda vssa sar10_trimswitch wp=0.6u wn=0.3u
 Xtrim2 t2 vref phase trim2 vdda vssa sar10_trimswitch
 Xtrim1 t1 vref phase trim1 vdda vssa sar10_trimswitch
 Xtrim0 t0 vref phase trim0 vdda vssa sar10_trimswitch
+
+* capacitor and trim array
+* Last among the devices that draw mismatch, so the benches can put the array reduced to its ports
+* in its place (tools/array_reduction.py) and every transistor still draws what it draws here.
+Xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0 vssa sar10_caparray
 
 * estimated wire loads, 0.2 fF/um
 * The drawn array's extraction holds its own wiring up to its port edge, so only the runs from

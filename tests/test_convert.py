@@ -27,9 +27,11 @@ def test_bad_inputs_stop_with_a_clear_error(values, words):
 def test_configuration_keeps_the_project_cells_and_layouts():
     folder = convert.ROOT / "build/test_convert"
     folder.mkdir(parents=True, exist_ok=True)
-    written = tomllib.loads(convert.write_configuration(folder, folder / "deck.spice").read_text())
+    written = tomllib.loads(convert.write_configuration(folder, [0.05, 0.5]).read_text())
     project = tomllib.loads((convert.ROOT / "signoff/sar10.toml").read_text())
     assert written["library"] == project["library"]
     assert written["spice"] == project["spice"]
     assert written.get("cell", []) == project.get("cell", [])
-    assert written["bench"] == [{"name": "convert_inputs", "deck": "build/test_convert/deck.spice"}]
+    assert written["bench"] == [{"name": "convert_inputs",
+                                 "command": "python3 tools/reduction_bench.py convert 0.05 0.5",
+                                 "cell": project["library"]["cells"]}]

@@ -4,6 +4,9 @@ import re
 
 import pytest
 
+import array_reduction
+import comparator_offset
+import simulation
 import trim_bench
 
 
@@ -67,7 +70,7 @@ def test_paused_run_resumes_and_reads_after_the_pause(tmp_path):
     output = run.send(["delete all", "resume", "meas tran end_level find v(a) at=99n",
                        'echo "end $&end_level"'], "done")
     run.close()
-    assert trim_bench.parse_value(output, "end") == pytest.approx(0.99, abs=1e-3)
+    assert simulation.parse_value(output, "end") == pytest.approx(0.99, abs=1e-3)
 
 
 def test_two_trim_inputs_come_first_and_the_run_pauses_after_both():
@@ -119,7 +122,8 @@ def ideal_run(monkeypatch):
         IdealRun.runs = []
         monkeypatch.setattr(trim_bench, "PausedRun",
                             lambda setup, name, text: IdealRun(setup, name, text, offset=offset))
-        monkeypatch.setattr(trim_bench, "comparator_offset_mv", lambda setup: -1.9)
+        monkeypatch.setattr(comparator_offset, "offset_mv", lambda setup: -1.9)
+        monkeypatch.setattr(array_reduction, "reduced_deck", lambda setup, deck, instance, name: (deck, setup))
     return make
 
 

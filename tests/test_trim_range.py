@@ -1,5 +1,6 @@
 import pytest
 
+import simulation
 import trim_range
 
 
@@ -77,9 +78,10 @@ def test_inverted_gain_fails():
         trim_range.analyse(trim_range.parse(readings_from(0.0, -0.8, BINARY, BINARY)))
 
 
-def test_reading_deck_sets_one_reading(tmp_path):
+def test_bench_deck_sets_one_reading(tmp_path):
     setup = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    deck = trim_range.reading_deck(setup, 0.5, 64, 1)
+    deck = simulation.bench_deck(setup, "bench/trim_range.spice",
+                                 {"trim_code": ".param trim_code=64 trim_sign=1 vin_level=0.5"})
     assert ".param trim_code=64 trim_sign=1 vin_level=0.5" in deck
     assert f".include {setup['header']}" in deck
     assert ".include ../" not in deck and ".include fixture" not in deck

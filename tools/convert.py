@@ -8,8 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from simulation import ROOT
 from trim import ideal_code
-from trim_bench import ROOT, conversion_deck
 
 CORNER = "tt_1p20V_25C"
 VREF = 1.0
@@ -37,7 +37,7 @@ def toml_value(value):
     return '"' + str(value) + '"'
 
 
-def write_configuration(folder, deck):
+def write_configuration(folder, inputs):
     """A configuration with the project's cells, their layouts and simulator options, and one bench."""
     project = tomllib.loads((ROOT / "signoff/sar10.toml").read_text())
     lines = ['include = "signoff/sar10.limits.toml"', 'name = "sar10_convert"']
@@ -47,7 +47,9 @@ def write_configuration(folder, deck):
     for cell in project.get("cell", []):
         lines.append("[[cell]]")
         lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
-    lines += ["[[bench]]", 'name = "convert_inputs"', f'deck = "{deck.relative_to(ROOT)}"']
+    command = "python3 tools/reduction_bench.py convert " + " ".join(f"{level:.6g}" for level in inputs)
+    lines += ["[[bench]]", 'name = "convert_inputs"', f'command = "{command}"',
+              f"cell = {toml_value(project['library']['cells'])}"]
     configuration = folder / "convert.toml"
     configuration.write_text("\n".join(lines) + "\n")
     return configuration
@@ -61,9 +63,9 @@ def main(argv=None):
 
     folder = ROOT / "build/convert"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "convert_inputs.spice"
-    deck.write_text(conversion_deck("conversion of given inputs", inputs, []))
-    configuration = write_configuration(folder, deck)
+    configuration = write_configuration(folder, inputs)
+    print(f"convert.py: extracting the array and converting {len(inputs)} input(s) at {CORNER}, "
+          "about 15 s of CPU a conversion", flush=True)
 
     result = subprocess.run(
         ["signoff", "sim", str(configuration.relative_to(ROOT)), "convert_inputs", "--corner", CORNER],

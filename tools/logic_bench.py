@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import model
+import run_log
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sar10_ctrl.sv"
@@ -125,6 +126,7 @@ def main():
     print(f"logic_bench: {checks} checks", file=sys.stderr)
     print(f"failures = {len(failures)}")
     print(f"reset_unknown_outputs = {len(unknown)}")
+    run_log.print_cpu()
     return 0
 
 

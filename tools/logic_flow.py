@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import run_log
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "flow" / "sar10_ctrl"
 PLATFORM = "ihp-sg13g2"
@@ -201,6 +203,7 @@ def main():
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"route_violations = {figures['route_violations']}")
+    run_log.print_cpu()
     return 0
 
 

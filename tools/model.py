@@ -8,7 +8,9 @@ import tempfile
 from pathlib import Path
 
 import array_dnl
-import trim_bench
+import array_reduction
+import comparator_offset
+import simulation
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build/model/sar10_convert"
@@ -45,24 +47,31 @@ def figure(output, name, deck):
 def block_run(setup, name, deck, options=()):
     """Run one of the bench decks with signoff's models and cells in place of its title line."""
     lines = (ROOT / deck).read_text().splitlines()
-    text = "\n".join([f"sar10 model parameters: {lines[0]}", *trim_bench.signoff_includes(setup), *options,
+    text = "\n".join([f"sar10 model parameters: {lines[0]}", *simulation.signoff_includes(setup), *options,
                       *lines[1:]])
     try:
-        return trim_bench.run_ngspice(setup, name, text)
-    except trim_bench.BenchError as error:
+        return simulation.run_ngspice(setup, name, text)
+    except simulation.BenchError as error:
         raise ModelError(str(error)) from None
 
 
 def array_readings(setup):
-    """Transfer capacitance of every plate to the top plate and the whole of C(top), in fF."""
-    # KLU gives the same readings to six digits in a third of the time of the default solver here,
-    # which counts over the 200 seeds of model_linearity. It is kept away from .noise, which it breaks.
-    # The top reading is the array's own C(top), without the comparator and reset pair.
-    output = block_run(setup, "model_array", "bench/array.spice", options=[".option klu"])
+    """Transfer capacitance of every plate to the top plate and the whole of C(top), in fF.
+
+    They come from the extracted array reduced to its ports, with the draws of the array bench's
+    deck at this seed, which the array_reduction bench holds to an .ac run of the same deck. The
+    top reading is the array's own C(top), without the comparator and reset pair.
+    """
+    deck = "\n".join(["sar10 array for the model", *simulation.signoff_includes(setup),
+                      *(ROOT / "bench/array.spice").read_text().splitlines()[1:]])
     try:
-        return array_dnl.parse(output)
-    except array_dnl.ReadingError as error:
-        raise ModelError(f"bench/array.spice: {error}") from None
+        ports, matrix = array_reduction.port_matrix(setup, deck, "xarray", "model_array")
+    except (array_reduction.ReductionError, simulation.BenchError) as error:
+        raise ModelError(f"array reduction: {error}") from None
+    top = ports.index("top")
+    readings = {plate: -matrix[top, ports.index(plate)] for plate in array_dnl.PLATES}
+    readings["top"] = matrix[top, top]
+    return readings
 
 
 def comparator_noise_uv(setup):
@@ -97,8 +106,8 @@ def core_readings(setup):
 
 def comparator_offset_mv(setup):
     try:
-        return trim_bench.comparator_offset_mv(setup)
-    except trim_bench.BenchError as error:
+        return comparator_offset.offset_mv(setup)
+    except (simulation.BenchError, array_reduction.ReductionError) as error:
         raise ModelError(str(error)) from None
 
 

@@ -9,7 +9,7 @@ import linearity
 import model
 import run_log
 import spectrum
-import trim_bench
+import simulation
 
 CODES = 1024
 
@@ -78,6 +78,14 @@ def dynamic_figures(setup):
     (setup["folder"] / "sine.csv").write_text(
         "vin_v,code\n" + "".join(f"{level:.9g},{code}\n" for level, code in zip(levels, codes)))
     figures = spectrum.analyse(codes, PERIODS)
+    figures["thd_db"] = spectrum.thd(codes, PERIODS)
+
+    # On 1,024 points the comparator's noise floor hides the harmonics, so we convert the same
+    # levels again with noise off to see them.
+    quiet = model.convert(parameters, levels, noise=False, folder=setup["folder"])
+    figures["thd_noise_off_db"] = spectrum.thd(quiet, PERIODS)
+    figures["sfdr_noise_off_db"] = spectrum.analyse(quiet, PERIODS)["sfdr_db"]
+
     figures["amplitude_dbfs"] = AMPLITUDE_DBFS
     figures["code_min"] = min(codes)
     figures["code_max"] = max(codes)
@@ -96,8 +104,8 @@ def main(argv):
         print(f"usage: model_bench.py {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        figures = benches[argv[1]](trim_bench.environment())
-    except (model.ModelError, trim_bench.BenchError, linearity.LinearityError, spectrum.SpectrumError,
+        figures = benches[argv[1]](simulation.environment())
+    except (model.ModelError, simulation.BenchError, linearity.LinearityError, spectrum.SpectrumError,
             OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
@@ -105,6 +113,7 @@ def main(argv):
         print("model_bench.py: a figure is not a number", file=sys.stderr)
         return 1
     run_log.print_figures(figures)
+    run_log.print_cpu()
     return 0
 
 

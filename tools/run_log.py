@@ -1,12 +1,25 @@
 """Entry point shared by the post scripts that read a bench's run log and print its figures."""
 
 import os
+import resource
 import sys
 
 
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    """User and system time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    """The run's CPU, for the README's table of where the sign-off's time goes (tools/cpu_table.py)."""
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
 
 
 def post_main(argv, analyse_text, errors):

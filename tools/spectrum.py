@@ -1,7 +1,10 @@
-"""SINAD, SFDR and ENOB of a coherently sampled sine record, with no window."""
+"""SINAD, SFDR, ENOB and THD of a coherently sampled sine record, with no window."""
 
 import cmath
 import math
+
+
+HARMONICS = range(2, 11)
 
 
 class SpectrumError(ValueError):
@@ -38,6 +41,11 @@ def power_bins(record):
     return powers
 
 
+def check_coherent(count, cycles):
+    if not 0 < cycles < count // 2 or math.gcd(cycles, count) != 1:
+        raise SpectrumError(f"{cycles} periods in {count} points is not a coherent record")
+
+
 def analyse(record, cycles):
     """Figures of a record holding exactly cycles periods of a sine.
 
@@ -45,8 +53,7 @@ def analyse(record, cycles):
     left out, and every other bin up to N/2 counts as noise and distortion.
     """
     count = len(record)
-    if not 0 < cycles < count // 2 or math.gcd(cycles, count) != 1:
-        raise SpectrumError(f"{cycles} periods in {count} points is not a coherent record")
+    check_coherent(count, cycles)
     powers = power_bins(record)
     signal = powers[cycles]
     rest = [power for k, power in enumerate(powers) if k not in (0, cycles)]
@@ -64,6 +71,40 @@ def analyse(record, cycles):
         "sfdr_db": 10 * math.log10(signal / spur),
         "enob": (sinad - 1.76) / 6.02,
     }
+
+
+def harmonic_bins(count, cycles):
+    """Bins of harmonics 2 to 10 of the sine at bin cycles, folded into 0 to N/2 as sampling does.
+
+    Two harmonics that fold onto the same bin add there, so that bin is listed and counted once.
+    """
+    check_coherent(count, cycles)
+    bins = set()
+    for harmonic in HARMONICS:
+        folded = harmonic * cycles % count
+        folded = min(folded, count - folded)
+
+        # A harmonic on DC or on the sine's own bin cannot be told from the offset or the signal,
+        # so we refuse the record instead of leaving that harmonic out. Of the coherent records,
+        # only those of 8 points fold one there.
+        if folded in (0, cycles):
+            raise SpectrumError(f"harmonic {harmonic} of bin {cycles} folds onto bin {folded} "
+                                f"in {count} points")
+        bins.add(folded)
+    return sorted(bins)
+
+
+def thd(record, cycles):
+    """Power of harmonics 2 to 10 over the signal power, in dB."""
+    bins = harmonic_bins(len(record), cycles)
+    powers = power_bins(record)
+    signal = powers[cycles]
+    if signal <= 0:
+        raise SpectrumError("the record holds no signal at its sine's bin")
+    distortion = sum(powers[k] for k in bins)
+    if distortion <= 0:
+        raise SpectrumError("the record holds no power at its harmonics, so THD is unbounded")
+    return 10 * math.log10(distortion / signal)
 
 
 def coherent_sine(count, cycles, amplitude, offset):

@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
 """Whole-converter runs of the trim and dc_trimmed benches: the production trim, then the check."""
 
-import os
-import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
+import array_reduction
+import comparator_offset
+import model
 import run_log
+import simulation
 import trim
+from simulation import CORE_INSTANCE, BenchError, PausedRun
 
-ROOT = Path(__file__).resolve().parents[1]
 CODES = 1024
 
 FIRST_SAMPLE_NS = 250
@@ -26,28 +25,6 @@ CHECK_CODE_CENTRE = 307
 CHECK_OFFSETS_LSB = (-0.375, -0.125, 0.125, 0.375)
 DC_INPUTS = [0.05 + 0.06 * k for k in range(16)]
 
-CORE_INSTANCE = """Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ trim_sign trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar10_core
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    try:
-        return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; run this through signoff") from None
-
-
 def alternate(values):
     """Low and high inputs in turn, so each conversion follows a large step."""
     ordered = sorted(values)
@@ -57,10 +34,6 @@ def alternate(values):
         if ordered:
             result.append(ordered.pop())
     return result
-
-
-def source_text(path):
-    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
 
 
 def read_time_ns(index):
@@ -100,9 +73,9 @@ def conversion_deck(title, inputs, header_lines, pause_after=None):
     read_now = range(len(inputs)) if pause_after is None else range(pause_after + 1)
 
     lines = [f"sar10 {title}", *header_lines, "", CORE_INSTANCE,
-        source_text("spice/sar10_core.spice"),
-        source_text("bench/fixture.spice"),
-        source_text("bench/ctrl_xspice.spice"),
+        simulation.source_text("spice/sar10_core.spice"),
+        simulation.source_text("bench/fixture.spice"),
+        simulation.source_text("bench/ctrl_xspice.spice"),
         # trim code zero; a paused run sets the trim sources itself (trim_commands)
         ".param trim_code=0 trim_sign=0",
         "Vin vin_src 0 pwl(" + " ".join(points) + ")",
@@ -127,86 +100,6 @@ def conversion_deck(title, inputs, header_lines, pause_after=None):
         lines.append(f'echo "{PAUSE_MARK}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def signoff_includes(setup):
-    return [f".include {setup['header']}", f".include {setup['netlist']}"]
-
-
-def prepare_run(setup, name, text):
-    folder = setup["folder"]
-    deck = folder / f"{name}.spice"
-    deck.write_text(text)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    return deck, dict(os.environ, PDK="ihp-sg13g2")
-
-
-def check_output(deck, output):
-    for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-            raise BenchError(f"ngspice reported an error on {deck}: {line.strip()}")
-
-
-def run_ngspice(setup, name, text):
-    deck, env = prepare_run(setup, name, text)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=deck.parent, env=env, capture_output=True, text=True
-    )
-    (deck.parent / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
-    check_output(deck, result.stdout + result.stderr)
-    return result.stdout
-
-
-class PausedRun:
-    """One ngspice process in pipe mode: a deck that stops part way, then commands that resume it.
-
-    The trim code is set between the conversion at trim zero and the checks in the same transient,
-    so a seed pays for one parse, one operating point and one reset.
-    """
-
-    def __init__(self, setup, name, text):
-        self.deck, env = prepare_run(setup, name, text)
-        self.log = self.deck.parent / f"{name}.log"
-        self.transcript = []
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", self.deck.name], cwd=self.deck.parent, env=env, text=True,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1,
-        )
-
-    def read_until(self, mark):
-        lines = []
-        for line in self.process.stdout:
-            lines.append(line)
-            if line.strip() == mark:
-                break
-        else:
-            self.close()
-            raise BenchError(f"ngspice stopped before printing {mark!r} on {self.deck}; see {self.log.name}")
-        output = "".join(lines)
-        self.transcript.append(output)
-        check_output(self.deck, output)
-        return output
-
-    def send(self, commands, mark):
-        self.process.stdin.write("\n".join([*commands, f'echo "{mark}"']) + "\n")
-        self.process.stdin.flush()
-        return self.read_until(mark)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-        rest = self.process.stdout.read()
-        self.transcript.append(rest)
-        self.process.wait()
-        self.log.write_text("".join(self.transcript))
-        check_output(self.deck, rest)
 
 
 def trim_commands(sign, steps, vdd):
@@ -234,26 +127,6 @@ def parse_results(output, indices):
     return [codes[index] for index in indices]
 
 
-def parse_value(output, key):
-    for line in output.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == key:
-            return float(fields[1])
-    raise BenchError(f"no {key} line in the ngspice output")
-
-
-def comparator_offset_mv(setup):
-    deck = (ROOT / "bench/comparator_offset.spice").read_text().splitlines()
-    text = "\n".join(
-        ["sar10 comparator offset, same seed", *signoff_includes(setup)] + deck[1:]
-    )
-    output = run_ngspice(setup, "comparator_offset", text)
-    match = re.search(r"^offset_mv\s*=\s*(\S+)", output, re.MULTILINE)
-    if not match:
-        raise BenchError("the comparator offset run printed no offset_mv")
-    return float(match.group(1))
-
-
 def trimmed_conversions(setup, name, checks, figures):
     """The production trim on its two inputs at trim code zero, then the checks at the new code.
 
@@ -267,9 +140,10 @@ def trimmed_conversions(setup, name, checks, figures):
     # made at the lower input and discarded, as the tester does.
     inputs = [tester_inputs[0], *tester_inputs, *checks]
     trim_indices = range(1, 1 + len(tester_inputs))
-    run = PausedRun(setup, name, conversion_deck(
-        "conversions at trim code zero, then after trim", inputs, signoff_includes(setup),
-        pause_after=trim_indices[-1]))
+    deck = conversion_deck("conversions at trim code zero, then after trim", inputs,
+                           simulation.signoff_includes(setup), pause_after=trim_indices[-1])
+    deck, reduced = array_reduction.reduced_deck(setup, deck, "xcore.xarray", name)
+    run = PausedRun(reduced, name, deck)
     try:
         output = run.read_until(PAUSE_MARK)
         trim_codes = parse_results(output, trim_indices)
@@ -278,7 +152,7 @@ def trimmed_conversions(setup, name, checks, figures):
         offset, sign, steps = trim.procedure(list(zip(tester_inputs, trim_codes)), vref, repeats=1)
 
         # gain from the input to the comparator, from the MSB trial of the first conversion
-        gain = parse_value(output, "msb_difference") / 1000 / (vref / 2 - inputs[0])
+        gain = simulation.parse_value(output, "msb_difference") / 1000 / (vref / 2 - inputs[0])
         lsb_at_comparator_mv = gain * vref / CODES * 1000
 
         indices = range(trim_indices[-1] + 1, len(inputs))
@@ -296,7 +170,7 @@ def trimmed_conversions(setup, name, checks, figures):
 
 
 def trim_figures(setup):
-    figures = {"comparator_offset_mv": comparator_offset_mv(setup)}
+    figures = {"comparator_offset_mv": comparator_offset.offset_mv(setup)}
     vref = setup["vref"]
     checks = [(CHECK_CODE_CENTRE + 0.5 + shift) * vref / CODES for shift in CHECK_OFFSETS_LSB]
     codes = trimmed_conversions(setup, "trim", checks, figures)
@@ -316,8 +190,6 @@ def dc_trimmed_figures(setup):
     figures["error_max_lsb"] = max(errors)
 
     # the model on the same inputs and trim code, with its parameters from block runs here
-    # (imported here, because tools/model.py imports this file)
-    import model
     try:
         model_codes = model.trimmed_codes(setup, inputs, figures["trim_sign"], figures["trim_code"])
     except model.ModelError as error:
@@ -332,11 +204,12 @@ def main(argv):
         print(f"usage: trim_bench.py {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        figures = benches[argv[1]](environment())
-    except (BenchError, trim.TesterDataError, OSError) as error:
+        figures = benches[argv[1]](simulation.environment())
+    except (BenchError, array_reduction.ReductionError, trim.TesterDataError, OSError) as error:
         print(f"trim_bench.py: {error}", file=sys.stderr)
         return 1
     run_log.print_figures(figures)
+    run_log.print_cpu()
     return 0
 
 

@@ -3,8 +3,9 @@
 
 import sys
 
+import array_reduction
 import run_log
-import trim_bench
+import simulation
 
 WEIGHTS = 7
 FULL_CODE = 2**WEIGHTS - 1
@@ -99,28 +100,20 @@ RUNS = [(0.5, 0, 0), (0.25, 0, 0), (0.5, FULL_CODE, 0), (0.5, FULL_CODE, 1)]
 RUNS += [(0.5, 1 << k, sign) for sign in (0, 1) for k in range(WEIGHTS)]
 
 
-def reading_deck(setup, level, code, sign):
-    """bench/trim_range.spice for one reading, with the signoff models and cells inlined."""
-    lines = []
-    for line in trim_bench.source_text("bench/trim_range.spice").splitlines():
-        if line.startswith(".include ../spice/sar10_core.spice"):
-            lines += trim_bench.signoff_includes(setup)
-            lines.append(trim_bench.source_text("spice/sar10_core.spice"))
-        elif line.startswith(".include "):
-            lines.append(trim_bench.source_text("bench/" + line.split()[1]))
-        elif line.startswith(".param trim_code="):
-            lines.append(f".param trim_code={code} trim_sign={sign} vin_level={level}")
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def run_readings(setup):
-    """One ngspice process a reading, so no run inherits the logic's state from another."""
-    lines = []
+    """One ngspice process a reading, so no run inherits the logic's state from another.
+
+    The array is reduced once, from the first reading's deck, and serves every reading.
+    """
+    lines, reduced = [], None
     for index, (level, code, sign) in enumerate(RUNS):
-        output = trim_bench.run_ngspice(setup, f"reading_{index}", reading_deck(setup, level, code, sign))
-        difference = trim_bench.parse_value(output, "difference_mv")
+        deck = simulation.bench_deck(setup, "bench/trim_range.spice", {
+            "trim_code": f".param trim_code={code} trim_sign={sign} vin_level={level}"})
+        if reduced is None:
+            _, reduced = array_reduction.reduced_deck(setup, deck, "xcore.xarray", "trim_range")
+        deck = deck.replace(f".include {setup['netlist']}", f".include {reduced['netlist']}")
+        output = simulation.run_ngspice(reduced, f"reading_{index}", deck)
+        difference = simulation.parse_value(output, "difference_mv")
         lines.append(f"trim_reading {level} {code} {sign} {difference}")
     return "\n".join(lines)
 
@@ -128,13 +121,14 @@ def run_readings(setup):
 def main(argv):
     if argv[1:] == ["run"]:
         try:
-            text = run_readings(trim_bench.environment())
+            text = run_readings(simulation.environment())
             figures = analyse(parse(text))
-        except (trim_bench.BenchError, ReadingError, OSError) as error:
+        except (simulation.BenchError, array_reduction.ReductionError, ReadingError, OSError) as error:
             print(f"trim_range.py: {error}", file=sys.stderr)
             return 1
         print(text)
         run_log.print_figures(figures)
+        run_log.print_cpu()
         return 0
     return run_log.post_main(argv, lambda text: analyse(parse(text)), ReadingError)
 

@@ -155,6 +155,13 @@ periodic noise analysis (doc/notes/comparator-noise.md). The sine is -0.5 dBFS, 
 model_agreement compares the model with the transistors on dc_trimmed's 16 inputs at the same trim
 code, with noise off.
 
+On a 1,024-point record with the comparator's noise, the largest spur is a noise bin and not a
+harmonic, so the SFDR row gives the highest bin of the noise floor rather than the converter's
+distortion. The same bench converts the sine a second time with noise off and prints its THD over
+harmonics 2 to 10 (thd_noise_off_db) and its SFDR (sfdr_noise_off_db) beside SINAD and SFDR.
+A signoff sim run of model_dynamic at tt_1p20V_25C on this tree gave -89.9 dB and 76.3 dB, so with
+noise off the largest spur also lies outside harmonics 2 to 10.
+
 ![model linearity](plots/model_linearity.png)
 
 ![model spectrum](plots/model_spectrum.png)
