@@ -1,6 +1,6 @@
 sar10 systematic offset at trim zero: top minus ref after the reset pair releases on the array
 
-* comparator, reset pair and array in the core's order, so a seed draws the same reset pair
+* comparator and reset pair first, as in the core, so a seed draws the same reset pair
 * The comparator stays in precharge and only loads its inputs as in the converter.
 Xcmp ref top clk cmp vdd 0 sar10_comparator
 Xreset top ref vcm vref rst vdd 0 sar10_topreset

@@ -9,7 +9,8 @@ SIGNOFF ?= signoff
 
 .PHONY: crossings
 
-# signoff sim empties a bench's folder on every call, so each run's log is copied out at once.
+# signoff sim empties a bench's folder on every call, so each run's log is copied out at once
+# (run.log of a deck, command.log of a command bench).
 # A run that fails leaves its status behind, and tools/crossings.py reports it and fails.
 crossings: cosim
 	rm -rf $(CROSSINGS_RUNS)
@@ -19,7 +20,8 @@ crossings: cosim
 			run=$(CROSSINGS_RUNS)/$$bench.$$corner; \
 			$(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --corner $$corner > $$run.out 2>&1; \
 			echo $$? > $$run.status; \
-			cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log $$run.log 2>/dev/null || true; \
+			folder=build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner; \
+			cp $$folder/run.log $$run.log 2>/dev/null || cp $$folder/command.log $$run.log 2>/dev/null || true; \
 		done; \
 	done
 	$(PYTHON) tools/crossings.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \

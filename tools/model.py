@@ -44,14 +44,20 @@ def figure(output, name, deck):
     return value
 
 
-def block_run(setup, name, deck, options=()):
-    """Run one of the bench decks with signoff's models and cells in place of its title line."""
+def block_run(setup, name, deck, options=(), array=None):
+    """Run one of the bench decks with signoff's models and cells in place of its title line.
+
+    With array, the instance path of the deck's capacitor array, it runs on the array reduced to
+    its ports with the deck's own draws.
+    """
     lines = (ROOT / deck).read_text().splitlines()
     text = "\n".join([f"sar10 model parameters: {lines[0]}", *simulation.signoff_includes(setup), *options,
                       *lines[1:]])
     try:
+        if array:
+            text, setup = array_reduction.reduced_deck(setup, text, array, name)
         return simulation.run_ngspice(setup, name, text)
-    except simulation.BenchError as error:
+    except (simulation.BenchError, array_reduction.ReductionError) as error:
         raise ModelError(str(error)) from None
 
 
@@ -85,14 +91,13 @@ def comparator_noise_uv(setup):
 def core_readings(setup):
     """The reset pair's offset and the array's capacitances, drawn as in the core.
 
-    The deck instantiates the comparator, the reset pair and the array in the core's order, so at a
-    mismatch seed it draws the array and the reset pair that the converter has at that seed. The
-    array bench draws the array first and so gets other capacitors. Returns the systematic offset
-    (top minus ref before the first decision, mV) and the readings in fF, whose "top" is the whole
-    of C(top) at the comparator.
+    The deck instantiates the comparator and the reset pair in the core's order, so at a mismatch
+    seed it draws the reset pair that the converter has at that seed. It runs on the array reduced
+    to its ports. Returns the systematic offset (top minus ref before the first decision, mV) and
+    the readings in fF, whose "top" is the whole of C(top) at the comparator.
     """
     deck = "bench/reset_offset.spice"
-    output = block_run(setup, "model_reset_offset", deck)
+    output = block_run(setup, "model_reset_offset", deck, array="xarray")
     offset = figure(output, "systematic_offset_mv", deck)
     top = figure(output, "c_top_ff", deck)
     if top <= 0:
