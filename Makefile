@@ -41,6 +41,8 @@ build/caparray/sar10_caparray.spice: tools/write_caparray.py
 signoff: cosim build/caparray/sar10_caparray.spice
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+	@echo "CPU of each bench in this run, from the times its runs printed:"
+	$(PYTHON) tools/cpu_table.py build/signoff/sar10_array build/signoff/sar10
 	@echo "signoff/pending, the open items:"
 	@cat signoff/pending
 

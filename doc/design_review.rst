@@ -4,8 +4,9 @@ Plan review
 The plan was reviewed before the first transistor build by reviewers who had no part in it. This
 table keeps each finding, its fix and the bench or test that covers it. R1 to R9 come from the first
 review, C1 to C3 from a second reading of the plan and the specification, R10 to R17 from the review
-of the first transistor build, and R18 to R22 from the review of the plan for the drawn array, the
-model and the trim procedure. Severity is high where
+of the first transistor build, R18 to R22 from the review of the plan for the drawn array, the
+model and the trim procedure, R23 to R32 from the review of the converter as built, and R33 to R36
+from the review of the plan for the reduced array and the sampling repair. Severity is high where
 a binding row would fail, medium where a row could pass without holding, and low otherwise.
 
 .. list-table::
@@ -56,8 +57,8 @@ a binding row would fail, medium where a row could pass without holding, and low
        1.32 V, 85 C, about 3.5 mV out of the top plate during a 1.0 V conversion.
      - high
      - Boosted-gate or long-channel reset switches, with a droop budget of 0.25 LSB at ff, 85 C.
-     - convert includes 0.95 V at every corner. The topreset bench prints ron at ss and droop at ff.
-       The crossing run at ff, 1.08 V, 85 C is not built yet and is listed as pending.
+     - convert includes 0.95 V at every corner. The topreset bench prints ron at ss and droop at ff,
+       and make crossings runs it at ff, 1.08 V, 85 C (doc/crossings.md).
    * - R6
      - The top plate floated for 50 ns while the bottom plates still tracked vin, so a falling input
        could pull it below ground.
@@ -85,8 +86,8 @@ a binding row would fail, medium where a row could pass without holding, and low
        again.
      - medium
      - At most 5 conversions per trim run and a CPU table per bench.
-     - The CPU time of one conversion is measured and stated in the README. Array extraction is not
-       built yet.
+     - The README's CPU table gives every bench's share of the CI run. The array is drawn and
+       extracted (R19), and the trim bench makes 7 conversions a seed (R18).
    * - C1
      - Only the full trim codes were simulated, which select every weight together. Two swapped top
        weights would pass every row and mistrim a 15 mV channel by 16 LSB.
@@ -110,7 +111,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - tools/trim.py takes a repeat count per input and averages the codes. Transistor runs keep a
        count of one. The count for production is to be chosen on the model with comparator noise over
        many seeds.
-     - not built yet: the model does not exist, so the choice of count is on the pending list
+     - tools/trim_repeat_study.py chose 16 repeats an input on the model with comparator noise
+       (doc/trim_procedure.md)
    * - R10
      - One conversion cost 44 to 52 s of CPU at tt against 15 s, and the sign-off run 328 CPU-minutes,
        near three hours on a 2-core CI machine.
@@ -119,8 +121,7 @@ a binding row would fail, medium where a row could pass without holding, and low
        print step, and one transient a trim seed. Looser tolerances were tried and rejected, because
        they moved codes at ss and ff. The extracted array then made a conversion about 30 s again
        (doc/notes/conversion-cpu-time.md).
-     - the README's CPU table, from the CI run. The conversion_cpu_time row of signoff/pending holds
-       the figure while it is above 15 s.
+     - the README's CPU table, from the CI run. R27 took the extracted array's share out again.
    * - R11
      - The trim procedure takes tester readings that contradict each other (one code with a flipped
        bit) and returns a trim code many LSB off.
@@ -211,3 +212,94 @@ a binding row would fail, medium where a row could pass without holding, and low
      - The second circuit fault is a slip in a block that the model reads from, aimed at model_dynamic.
      - tests/faults/comparator_input_pair_tenth.patch against sinad: the comparator's input pair at
        a tenth of its width raises its .noise figure and takes model_dynamic below 56 dB
+   * - R23
+     - At ss, 0.59 V converted after 0.41 V samples 1.2 mV (1.46 LSB) high and reads 603 against 604.
+       The plates of bits at 0 stay tied to the floating gnd_sw rail while they sample, so the sampled
+       charge depends on the previous code, and the 0.3 um gates are 690 kohm at 0.55 V.
+     - high
+     - No plate tied to a shared rail while it samples, and each gate sized at ss at its worst input
+       level against its extracted load.
+     - not built yet: the history bench and its memory_lsb row stand in signoff/pending
+   * - R24
+     - No bench could show R23. convert alternates far inputs, first_conversion converts 0.8999 V,
+       and the trim discards the first conversion.
+     - high
+     - A bench converts weak-range inputs after different previous codes, and first_conversion gains
+       a weak-range input.
+     - not built yet: listed in signoff/pending with R23
+   * - R25
+     - Bits 8 to 0 switch without break-before-make, so each bit 8 or bit 7 edge at ss draws 2.4 to
+       3.4 pC from vref against 0.6 to 1.2 pC of useful charge, and vref takes 7.34 uW at tt.
+     - medium
+     - Break-before-make in every slice, and the charge that vref gives a conversion printed.
+     - not built yet: listed in signoff/pending. power prints vref_uw at tt meanwhile
+   * - R26
+     - rshunt at 5e11 ohm on the 1,088 cmim inner nodes beside the top plate acts as about 4.6e8 ohm
+       from the top plate and moved the residues by up to 0.47 LSB by bit 0.
+     - medium
+     - Every whole-converter bench runs on the array reduced exactly to its ports, where the top
+       plate carries one rshunt (doc/notes/array-reduction.md).
+     - array_reduction: port matrix against .ac at every corner and on three seeds, and the residue
+       difference at each decision printed at tt
+   * - R27
+     - All of .ci/run took 292 CPU-minutes, about 146 minutes on 2 cores.
+     - high
+     - The extracted array reduced exactly to its ports (tools/array_reduction.py), under mismatch
+       with each seed's own cmim draws, and the array placed last in sar10_core so that no transistor
+       draw moves.
+     - the README's CPU table with a row for each bench; array_reduction_draws holds the draws equal
+   * - R28
+     - Two of the 60 trim seed runs stopped with "timestep too small" near a comparator clock edge,
+       so row 3 was open.
+     - high
+     - Every seed runs under one set of options. On the reduced array no run stops.
+     - trim at every corner in CI (offset_after_trim, offset_tracking)
+   * - R29
+     - Rows 4 and 5 come from a model with no memory between conversions, which cannot show R23.
+     - medium
+     - The history bench's figure supports the model's assumption, and the model note states it.
+     - not built yet: listed in signoff/pending with R23
+   * - R30
+     - The datasheet's SFDR of 78 dB is a noise bin of a 1,024-point record, not a harmonic.
+     - low
+     - The datasheet says what sets the figure, and model_dynamic prints THD over harmonics 2 to 10
+       with noise off beside it.
+     - model_dynamic (thd_noise_off_db, sfdr_noise_off_db), and tests/test_spectrum.py
+   * - R31
+     - The comparator's kick on the top plate depends on the code (0.09 mV at code 51, 0.39 mV at code
+       972), a gain-like error of about 0.35 LSB that the trim at code 306 does not remove.
+     - low
+     - Print it, state it in the model note, and weigh it when the comparator is drawn.
+     - not built yet: listed in signoff/pending
+   * - R32
+     - The locked array row gave no reason for a bench with no supply, so signoff refused it.
+     - low
+     - The locked row carries the reason.
+     - signoff/sar10_array.toml (array_dnl)
+   * - R33
+     - The CPU table counted 6 conversions a trim seed where the bench makes 7 and left out the history
+       bench, first_conversion, array_reduction and the first passes, about 163 CPU-minutes in all.
+     - high
+     - The table counts the benches as written. trim_range's readings stop once the trim step has
+       settled, and the model's array runs come from the reduction.
+     - the README's CPU table, from the CI run
+   * - R34
+     - Comparing the reduced array with the extracted one under the same options keeps the extracted
+       array's 5e11 ohm leak, so residues within 0.05 LSB fail from bit 8 on.
+     - high
+     - Codes equal at the centres of codes, the MSB residue within 0.05 LSB, and the residue
+       difference at each decision printed as the leak.
+     - array_reduction_codes and array_reduction_msb_residue at tt
+   * - R35
+     - The sampling budgets used the schematic array's 3.24 pF. The drawn array is 4.33 pF at cap
+       wcs, so the gates get about 1.7 kohm, and per-bit loads left out coupling to the other plates.
+     - high
+     - Budgets from the drawn array at cap wcs, per-bit loads re-extracted with their coupling.
+     - not built yet: listed in signoff/pending with R23
+   * - R36
+     - Nothing could show that the first conversion after reset reads right. first_conversion prints
+       a code held to 2 LSB, but the discard exists for an error of at least 0.125 LSB.
+     - high
+     - first_conversion prints the first conversion's top minus ref before the MSB decision against a
+       later conversion of the same input, held within 0.1 LSB, before the discard goes.
+     - not built yet: listed in signoff/pending

@@ -65,7 +65,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     configuration = write_configuration(folder, inputs)
     print(f"convert.py: extracting the array and converting {len(inputs)} input(s) at {CORNER}, "
-          "about 15 s of CPU a conversion", flush=True)
+          "about 10 s of CPU a conversion", flush=True)
 
     result = subprocess.run(
         ["signoff", "sim", str(configuration.relative_to(ROOT)), "convert_inputs", "--corner", CORNER],

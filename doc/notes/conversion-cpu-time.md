@@ -111,3 +111,11 @@ Even with no extracted capacitor at all a conversion costs about 14.5 s, and the
 evaluation is most of that. Shielding the last midpoint couplings would save about a fifth, and
 only by a wider row pitch (doc/notes/array-midpoint-coupling.md). No lever is left that brings a
 conversion to 15 s with the array extracted, so the figure stays open.
+
+## Attempt 7: the extracted array reduced to its ports
+
+The extracted array is a linear capacitor network, so tools/array_reduction.py replaces it by its
+exact port matrix, 210 plain capacitors, in every whole-converter bench (array-reduction.md). A
+conversion then costs about 10 s of CPU (convert at ss_1p08V_m20C: 83 s for 250 ns of reset and
+eight conversions, `signoff sim` on this build), against about 25 s on the extracted array, with
+codes equal and the MSB residue within 0.03 LSB at tt. The README's CPU table gives the CI run.

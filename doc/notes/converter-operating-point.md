@@ -24,3 +24,6 @@ over a conversion, twice what 1e12 ohm gave. A run at 1e11 ohm showed it: make c
 first conversion after power-up 2 LSB high at every crossing (923 against 921), where 1e12 ohm had
 read 921. We use 5e11 ohm, the largest value that converged, and make crossings read 921 again
 at every crossing with it.
+
+The whole-converter benches now run on the array reduced to its ports, which has no midpoints. The
+shunt's leak there and a search for a higher value are in array-reduction.md. We keep 5e11 ohm.

@@ -36,3 +36,13 @@ attempts. Every other figure of the runs of b6db499 and d13f708 is the same to t
 
 Note that vcm_error, at about 0.1 mV, lies near the solver's own tolerance on a 0.5 V node (reltol
 1e-4 gives 50 uV), which is why a change of solver moved it by a third.
+
+## On the reduced array
+
+With every whole-converter bench on the array reduced to its ports (array-reduction.md), the
+trim bench ran all 20 seeds at each of tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C through under
+the default options (Sparse, gmin 1e-12, rshunt 5e11), in `signoff sim` runs of this build, tt seed
+4 and ss seed 13 among them. The matrix is a fifth of its former size and the 1,088 shunted inner
+nodes beside the top plate are gone, so the solver takes other steps, and neither stop recurred. No
+stop remained to trace, so the node and device behind the two stops were not found. Offset after trim
+was at most 0.5 LSB and offset tracking at most 0.26 mV at every corner.
