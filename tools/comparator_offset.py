@@ -34,20 +34,15 @@ def offset_mv(setup, load_pf=None):
     return float(match.group(1))
 
 
+def offset_figures(setup):
+    load = input_load_pf(setup)
+    return {"offset_mv": offset_mv(setup, load), "input_load_pf": load}
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: comparator_offset.py", file=sys.stderr)
-        return 2
-    try:
-        setup = simulation.environment()
-        load = input_load_pf(setup)
-        figures = {"offset_mv": offset_mv(setup, load), "input_load_pf": load}
-    except (array_reduction.ReductionError, simulation.BenchError, OSError) as error:
-        print(f"comparator_offset.py: {error}", file=sys.stderr)
-        return 1
-    run_log.print_figures(figures)
-    run_log.print_cpu()
-    return 0
+    return run_log.bench_main(argv, {"offset": offset_figures},
+                              (array_reduction.ReductionError, simulation.BenchError, OSError),
+                              simulation.environment)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The model's command benches: linearity with kit capacitor mismatch, and the dynamic test."""
 
-import math
 import os
 import sys
 
@@ -99,22 +98,9 @@ def dynamic_figures(setup):
 
 
 def main(argv):
-    benches = {"linearity": linearity_figures, "dynamic": dynamic_figures}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: model_bench.py {{{'|'.join(benches)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = benches[argv[1]](simulation.environment())
-    except (model.ModelError, simulation.BenchError, linearity.LinearityError, spectrum.SpectrumError,
-            OSError) as error:
-        print(f"model_bench.py: {error}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in figures.values()):
-        print("model_bench.py: a figure is not a number", file=sys.stderr)
-        return 1
-    run_log.print_figures(figures)
-    run_log.print_cpu()
-    return 0
+    return run_log.bench_main(argv, {"linearity": linearity_figures, "dynamic": dynamic_figures},
+                              (model.ModelError, simulation.BenchError, linearity.LinearityError,
+                               spectrum.SpectrumError, OSError), simulation.environment)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Entry point shared by the post scripts that read a bench's run log and print its figures."""
 
+import math
 import os
 import resource
 import sys
@@ -20,6 +21,25 @@ def cpu_seconds():
 def print_cpu():
     """The run's CPU, for the README's table of where the sign-off's time goes (tools/cpu_table.py)."""
     print(f"cpu_seconds = {cpu_seconds():.1f}")
+
+
+def bench_main(argv, benches, errors, environment):
+    """Run the command bench that argv names on signoff's environment and print its figures."""
+    script = os.path.basename(argv[0])
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {script} {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = benches[argv[1]](environment())
+    except errors as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in figures.values()):
+        print(f"{script}: a figure is not a number", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    print_cpu()
+    return 0
 
 
 def post_main(argv, analyse_text, errors):

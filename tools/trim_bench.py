@@ -199,18 +199,9 @@ def dc_trimmed_figures(setup):
 
 
 def main(argv):
-    benches = {"trim": trim_figures, "dc_trimmed": dc_trimmed_figures}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: trim_bench.py {{{'|'.join(benches)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = benches[argv[1]](simulation.environment())
-    except (BenchError, array_reduction.ReductionError, trim.TesterDataError, OSError) as error:
-        print(f"trim_bench.py: {error}", file=sys.stderr)
-        return 1
-    run_log.print_figures(figures)
-    run_log.print_cpu()
-    return 0
+    return run_log.bench_main(argv, {"trim": trim_figures, "dc_trimmed": dc_trimmed_figures},
+                              (BenchError, array_reduction.ReductionError, trim.TesterDataError, OSError),
+                              simulation.environment)
 
 
 if __name__ == "__main__":
