@@ -219,7 +219,9 @@ a binding row would fail, medium where a row could pass without holding, and low
      - high
      - No plate tied to a shared rail while it samples, and each gate sized at ss at its worst input
        level against its extracted load.
-     - not built yet: the history bench and its memory_lsb row stand in signoff/pending
+     - partly built: the gates are sized on the extracted loads and each slice reaches vref and
+       ground through a series switch of its own (doc/notes/sampling-memory.md); the history bench
+       and its memory_lsb row stand in signoff/pending
    * - R24
      - No bench could show R23. convert alternates far inputs, first_conversion converts 0.8999 V,
        and the trim discards the first conversion.
@@ -295,7 +297,8 @@ a binding row would fail, medium where a row could pass without holding, and low
        wcs, so the gates get about 1.7 kohm, and per-bit loads left out coupling to the other plates.
      - high
      - Budgets from the drawn array at cap wcs, per-bit loads re-extracted with their coupling.
-     - not built yet: listed in signoff/pending with R23
+     - the gates' widths in spice/sar10_core.spice, from each plate's load in the reduced port
+       matrix at cap wcs; the loop itself is listed in signoff/pending with R23
    * - R36
      - Nothing could show that the first conversion after reset reads right. first_conversion prints
        a code held to 2 LSB, but the discard exists for an error of at least 0.125 LSB.

@@ -1,10 +1,11 @@
 * sar10 bottom-plate switch slice, bits 8 to 0
 
-.subckt sar10_bpswitch bot vin vref_sw gnd_sw tgn tgp dac vdd vss
+.subckt sar10_bpswitch bot vin vref railb rail tgn tgp dac vdd vss
 + wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
 
 * sampling transmission gate
-* Width scaled with the bit so every bit settles with the same time constant as the MSB.
+* Sized from its resistance at 0.55 V, ss, 1.08 V, -20 C, where both devices are near threshold,
+* for a time constant within 20 ns on the plate's extracted load (sar10_core).
 XTN vin tgn bot vss sg13_lv_nmos w={wtg} l=0.13u ng={ngtg}
 XTP vin tgp bot vdd sg13_lv_pmos w={wtg} l=0.13u ng={ngtg}
 
@@ -16,10 +17,15 @@ XDP bot tgn bot vdd sg13_lv_pmos w={wtg/2} l=0.13u ng={ngtg}
 XIN dacb dac vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 16u and 8u of switch gate within 0.1 ns
 XIP dacb dac vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* reference and ground switches to the gated rails
-* The rails are open while sampling, so the ground switches of bits at zero may stay on then.
-* They tie these bottom plates together, all at vin, until conv closes the rails.
-XSP bot dacb vref_sw vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-XSN bot dacb gnd_sw vss sg13_lv_nmos w={wn} l=0.13u ng=1
+* reference and ground switches, each in series with a switch of its own that is open while sampling
+* The series switches follow the driver's rail lines, so the plate reaches vref or ground only once
+* every transmission gate is open, and ground after the MSB plate has reached vref. While sampling a
+* plate sees only its own small series node, never a line that the other slices share, so its
+* sampled charge does not depend on the last code. Twice the width keeps the path within 1.5 times
+* the switch alone.
+XSP bot dacb psw vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XSQ psw railb vref vdd sg13_lv_pmos w={2*wp} l=0.13u ng=1
+XSN bot dacb nsw vss sg13_lv_nmos w={wn} l=0.13u ng=1
+XSR nsw rail vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1
 
 .ends sar10_bpswitch

@@ -13,29 +13,31 @@ Xcmp ref top cmp_clk cmp vdda vssa sar10_comparator
 Xreset top ref vcm vref top_rst vdda vssa sar10_topreset
 
 * sampling switch timing
-Xdriver smp trim_sign vref tgn tgp conv convb phase vref_sw gnd_sw vdda vssa sar10_smpdriver
+Xdriver smp trim_sign tgn tgp conv convb phase railb rail vdda vssa sar10_smpdriver
 
 * bottom-plate slices
-* Transmission gates: width follows the bit weight down to 0.3 um, so bits 3 to 0
-* settle faster than the rest.
+* Transmission gates: each gives its plate a time constant within 20 ns at ss, 1.08 V, -20 C,
+* at 0.55 V where the gate is weakest, on the plate's whole load in the reduced extracted array
+* at cap wcs (to the top plate, the other plates, the dummy ring and substrate) and 20 fF of wire.
+* A 3 um gate is 25 kohm there and a 0.3 um gate 670 kohm (doc/notes/sampling-memory.md).
 * Reference and ground switches: the comparator's common-mode kick at each evaluation
 * flows through the array into the bottom plates, and a slow bottom plate lets the top
 * plate move further than ref. Each switch is sized so that its bottom plate (bit and
 * wire) has a time constant near 0.1 ns at tt, well inside the 2 ns the comparator
 * integrates: NMOS 0.7 kohm um, PMOS from vref 2.7 kohm um (doc/notes/comparator-kick-offset.md).
-XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_msbswitch
-XB8 b8 vin vref_sw gnd_sw tgn tgp dac8 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=16u wn=8u
-XB7 b7 vin vref_sw gnd_sw tgn tgp dac7 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=8u wn=4u
-XB6 b6 vin vref_sw gnd_sw tgn tgp dac6 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=4u wn=2u
-XB5 b5 vin vref_sw gnd_sw tgn tgp dac5 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=2u wn=1u
-XB4 b4 vin vref_sw gnd_sw tgn tgp dac4 vdda vssa sar10_bpswitch wtg=0.4u ngtg=1 wp=1.2u wn=0.6u
-XB3 b3 vin vref_sw gnd_sw tgn tgp dac3 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.6u wn=0.3u
-XB2 b2 vin vref_sw gnd_sw tgn tgp dac2 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
-XB1 b1 vin vref_sw gnd_sw tgn tgp dac1 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
-XB0 b0 vin vref_sw gnd_sw tgn tgp dac0 vdda vssa sar10_bpswitch wtg=0.3u ngtg=1 wp=0.3u wn=0.3u
+XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_msbswitch ; 3.75 pF, 4.1 kohm, 15 ns
+XB8 b8 vin vref railb rail tgn tgp dac8 vdda vssa sar10_bpswitch wtg=12u ngtg=3 wp=16u wn=8u ; 2.61 pF, 5.4 kohm, 14 ns
+XB7 b7 vin vref railb rail tgn tgp dac7 vdda vssa sar10_bpswitch wtg=8u ngtg=2 wp=8u wn=4u ; 1.85 pF, 8.1 kohm, 15 ns
+XB6 b6 vin vref railb rail tgn tgp dac6 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=4u wn=2u ; 1.31 pF, 12 kohm, 16 ns
+XB5 b5 vin vref railb rail tgn tgp dac5 vdda vssa sar10_bpswitch wtg=4u ngtg=1 wp=2u wn=1u ; 0.96 pF, 16 kohm, 15 ns
+XB4 b4 vin vref railb rail tgn tgp dac4 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=1.2u wn=0.6u ; 0.55 pF, 25 kohm, 14 ns
+XB3 b3 vin vref railb rail tgn tgp dac3 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=0.6u wn=0.3u ; 0.23 pF, 66 kohm, 15 ns
+XB2 b2 vin vref railb rail tgn tgp dac2 vdda vssa sar10_bpswitch wtg=1.2u ngtg=1 wp=0.3u wn=0.3u ; 0.17 pF, 90 kohm, 15 ns
+XB1 b1 vin vref railb rail tgn tgp dac1 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=0.3u wn=0.3u ; 0.11 pF, 158 kohm, 18 ns
+XB0 b0 vin vref railb rail tgn tgp dac0 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=0.3u wn=0.3u ; 0.09 pF, 158 kohm, 15 ns
 
 * dummy unit, grounded during conversion
-XBD bd vin tgn tgp conv vdda vssa sar10_dummyswitch
+XBD bd vin tgn tgp conv vdda vssa sar10_dummyswitch ; 0.10 pF, 158 kohm, 16 ns
 
 * trim slices
 * Switch widths follow the trim weight as in the array slices above.
@@ -79,11 +81,11 @@ Cw_t3 t3 vssa 20f
 Cw_t2 t2 vssa 20f
 Cw_t1 t1 vssa 20f
 Cw_t0 t0 vssa 20f
-* vin, vref and the gated rails along the slices, 500 um each
+* vin, vref and the series switches' gate lines along the slices, 500 um each
 Cw_vin vin vssa 100f
 Cw_vref vref vssa 100f
-Cw_vref_sw vref_sw vssa 100f
-Cw_gnd_sw gnd_sw vssa 100f
+Cw_railb railb vssa 100f
+Cw_rail rail vssa 100f
 * vcm to the reset pair, 200 um
 Cw_vcm vcm vssa 40f
 * switch timing lines, 300 um each

@@ -1,6 +1,6 @@
 * sar10 sampling-switch timing driver, shared by every bottom-plate and trim slice
 
-.subckt sar10_smpdriver smp sign vref tgn tgp conv convb phase vref_sw gnd_sw vdd vss
+.subckt sar10_smpdriver smp sign tgn tgp conv convb phase railb rail vdd vss
 
 * delay chain, long channels
 * Four L=1u stages hold the transmission gates on for about 1 ns past the
@@ -42,22 +42,19 @@ XIVP convb conv vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XIDN convd convb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIDP convd convb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* gated rails of the bit 8 to 0 slices
-* Closed after conv, so only once every transmission gate is open. Each is four times the bit 8
-* switch, so the comparator's kick sees 20 to 40 ohm in common. The ground rail closes three
-* stages after the reference rail, so the MSB plate reaches vref before bits 8 to 0 leave vin.
-* The other order takes the floating top plate, and the MSB plate with it, 0.25 V below ground
-* at ss (doc/notes/top-plate-dip-at-sampling.md).
-XRBN railb conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 0.2 pF of rail gate within 0.3 ns
+* gate lines of the bit 8 to 0 slices' series switches
+* railb closes the reference paths and rail the ground paths, both after conv, so only once every
+* transmission gate is open. rail comes three stages after railb, so the MSB plate reaches vref
+* before bits 8 to 0 leave vin. The other order takes the floating top plate, and the MSB plate
+* with it, 0.25 V below ground at ss (doc/notes/top-plate-dip-at-sampling.md).
+XRBN railb conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 66 um of series PMOS gate within 0.3 ns
 XRBP railb conv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XRD1N railc railb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; with XRD2 about 2 ns at ss
 XRD1P railc railb vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 XRD2N raild railc vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 XRD2P raild railc vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-XRIN rail raild vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRIN rail raild vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 34 um of series NMOS gate
 XRIP rail raild vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XRAILP vref_sw railb vref vdd sg13_lv_pmos w=64u l=0.13u ng=8
-XRAILN gnd_sw rail vss vss sg13_lv_nmos w=32u l=0.13u ng=4
 
 * trim phase, conv with sign low and convb with sign high
 * The sign is static, so the trim slices need only a NAND of their bit and this line.

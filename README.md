@@ -10,7 +10,8 @@ production by the procedure in tools/trim.py, cancels the channel's offset.
 Every analog block is a hand-written SPICE subcircuit, and the conversion logic is SystemVerilog
 co-simulated in ngspice and placed and routed through the stock OpenROAD flow on sg13g2_stdcell. The
 capacitor array is drawn by a short KLayout Python script from the kit's cmim PCell, checked and
-extracted by signoff, and every whole-converter bench simulates it extracted. A real-number
+extracted by signoff. Every whole-converter bench simulates the extracted array reduced exactly to
+its ports (tools/array_reduction.py), with each mismatch seed's own capacitor draws. A real-number
 SystemVerilog model of the converter, with its parameters from block simulations at each corner,
 carries the linearity and dynamic rows. doc/datasheet.md states the macro's figures, and
 signoff/pending lists every row and part that is open.
@@ -21,7 +22,7 @@ signoff/pending lists every row and part that is open.
                  vref ──┬──────────────────────────────────────┐
                         │                                      │
   vin ── sar10_msbswitch (bit 9, gated by conv)                │
-     ── sar10_bpswitch x9 (bits 8..0, to the gated rails)      │
+     ── sar10_bpswitch x9 (bits 8..0, series-gated switches)   │
      ── sar10_dummyswitch (dummy unit)                         │
                         │ bottom plates b9..b0, bd             │
                  sar10_caparray (1024 Cu, drawn) ── top ──┬────┼── sar10_comparator ── cmp
@@ -31,7 +32,7 @@ signoff/pending lists every row and part that is open.
                                                                │        │
   vcm, vref ───── sar10_topreset (two boosted NMOS switches, C(ref)) ── top_rst
   smp ─────────── sar10_smpdriver (transmission-gate and conversion phases,
-                                   gated rails vref_sw and gnd_sw, trim phase)
+                                   series-switch lines railb and rail, trim phase)
 
   clk, rst_n, cmp ── rtl/sar10_ctrl.sv (state machine, SAR register) ── smp, top_rst, cmp_clk,
                                                                       dac[9:0], data[9:0], valid
@@ -41,12 +42,12 @@ signoff/pending lists every row and part that is open.
 |---|---|---|
 | capacitor array | spice/sar10_caparray.spice, layout/sar10_array.py | 1024 units of two series 2 um cap_cmim devices and the trim capacitors (Cu/2 to 32 Cu). The netlist is typed out by tools/write_caparray.py and the layout drawn by layout/sar10_array.py, neither by hand |
 | MSB switch | spice/sar10_msbswitch.spice | the MSB slice, gated by conv, hand-written |
-| bottom-plate switch | spice/sar10_bpswitch.spice | one slice for each of bits 8 to 0, switching to the gated rails, hand-written |
+| bottom-plate switch | spice/sar10_bpswitch.spice | one slice for each of bits 8 to 0, its vref and ground switches each in series with a switch that is open while sampling, hand-written |
 | dummy-unit switch | spice/sar10_dummyswitch.spice | samples vin, grounded during conversion, hand-written |
 | top-plate reset | spice/sar10_topreset.spice | reset pair, C(ref) and the gate boost from vcm and vref, hand-written |
 | comparator | spice/sar10_comparator.spice | PMOS-input StrongARM latch and NOR SR latch, hand-written |
 | trim switch | spice/sar10_trimswitch.spice | one slice a trim bit, hand-written |
-| sampling driver | spice/sar10_smpdriver.spice | transmission-gate and conversion phases, gated rails and trim phase, hand-written |
+| sampling driver | spice/sar10_smpdriver.spice | transmission-gate and conversion phases, the series switches' gate lines and the trim phase, hand-written |
 | core | spice/sar10_core.spice | joins the blocks, comparator first, with estimated wire loads outside the array, hand-written |
 | logic | rtl/sar10_ctrl.sv, flow/sar10_ctrl/ | 12-cycle state machine and SAR register, asynchronous rst_n; its config.mk and constraints for the stock OpenROAD flow |
 | model | model/sar10_model.sv, model/sar10_convert.sv | real-number model of the analog core, and the Verilator harness that runs it under the logic |
@@ -86,7 +87,7 @@ doc/notes/conversion-cpu-time.md for the attempts and where the time goes).
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45
 (with vlnggen), Verilator, Icarus Verilog, KLayout's Python module in $PYTHON_EXE, GNU make, patch
-and Python 3.11 with pytest. The IHP SG13G2 kit is read from $PDK_ROOT. Two commands do all set-up:
+and Python 3.11 with pytest and numpy. The IHP SG13G2 kit is read from $PDK_ROOT. Two commands do all set-up:
 
 ```
 make convert VIN="0.05 0.5 0.95"    # converts these inputs on transistors at tt_1p20V_25C, prints the codes
@@ -94,7 +95,7 @@ make test                           # unit tests (pytest), then signoff run on b
 ```
 
 `make convert` builds the logic library and draws the array, converts one to eight DC inputs in one
-transient run at trim code zero with the array extracted, and prints each input, its code and the
+transient run at trim code zero with the array extracted and reduced to its ports, and prints each input, its code and the
 ideal code floor(1024 vin / vref). An input outside 0 to 1 V, or one that is not a number, stops it
 with an error before any simulation. `make test` runs `signoff run signoff/sar10_array.toml` (the
 drawn array alone) and `signoff run signoff/sar10.toml` (the converter); .ci/run installs what it
@@ -125,7 +126,7 @@ specification's ranges, outside CI, written to doc/crossings.md).
 | model/ | the real-number model of the analog core and its Verilator harness |
 | flow/ | the logic's config.mk, constraints and track files for the stock OpenROAD flow |
 | bench/ | plain ngspice decks (fixture, whole-converter, array and block benches, the reset pair on its array load, the logic bridge) and the crossings configuration |
-| tools/ | the trim procedure (trim.py) and its repeat study, the trim and dc_trimmed benches (trim_bench.py), trim_range.py, the model's Python side and benches (model.py, model_bench.py), DNL and INL (linearity.py), SINAD and SFDR (spectrum.py), the logic bench and flow (logic_bench.py, logic_flow.py), array_dnl.py, crossings.py, datasheet_plots.py, convert.py and write_caparray.py |
+| tools/ | the trim procedure (trim.py) and its repeat study, the trim and dc_trimmed benches (trim_bench.py), trim_range.py, the array's reduction to its ports (array_reduction.py) and the benches that run on it (reduction_bench.py), comparator_offset.py, the ngspice runner shared by the command benches (simulation.py), the model's Python side and benches (model.py, model_bench.py), DNL and INL (linearity.py), SINAD, SFDR and THD (spectrum.py), the logic bench and flow (logic_bench.py, logic_flow.py), array_dnl.py, crossings.py, datasheet_plots.py, cpu_table.py, convert.py and write_caparray.py |
 | tests/ | pytest tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
 | signoff/ | the two configurations, the locked limits' copies and the pending list |
 | doc/ | the datasheet and its plots, the trim procedure, the review table (design_review.rst), the crossings report, the layout picture and a note for each design failure (notes/) |

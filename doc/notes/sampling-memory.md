@@ -1,0 +1,51 @@
+# Sampled charge that remembers the last code
+
+The first CI run on the reduced array (commit 20d8381, `bash .ci/run` on a clean clone) failed
+model_agreement at ss_1p08V_m20C: the transistors read 0.59 V as 602 where the model read 604, and
+dc_after_trim sat at its 2 LSB limit on the same input. dc_trimmed converts 0.59 V right after
+0.41 V. On the extracted array the rshunt leak of the top plate had pulled the model and the
+transistors about as far, so the row had passed there.
+
+## What we measured
+
+A scratch deck of tools/trim_bench.py's conversion writer, on the reduced array of that CI run at
+ss_1p08V_m20C, converted 0.59 V after 0.41, 0.59, 0.95 and 0.05 V and printed top minus ref 5 ns
+before the MSB decision. Its spread over the four previous codes is the memory of the sampling
+network, in mV at the comparator (one LSB there is 0.82 mV).
+
+| circuit | 0.59 V after 0.41 V | spread | codes |
+|---|---|---|---|
+| as in 20d8381 | -74.58 mV | 0.75 mV (0.91 LSB) | 602, 603, 603, 603 |
+| transmission gates sized on the extracted loads | -75.83 mV | 0.30 mV (0.37 LSB) | 604, 603, 604, 603 |
+| and a series switch of its own in each slice | -75.80 mV | 0.29 mV (0.35 LSB) | 604, 604, 604, 603 |
+
+Two faults add up. The transmission gates of bits 5 to 0 were sized by bit weight down to 0.3 um,
+but at 0.55 V, ss, 1.08 V, -20 C a 0.3 um gate is 670 kohm, and the extracted load of a plate is
+far more than its own capacitors: bit 4's plate has 68 fF to the top plate but 548 fF in all, most
+of it to the neighbouring bit lines and the dummy ring, so its 0.4 um gate (about 450 kohm) gave a
+time constant near 250 ns. And the plates of bits at 0 stayed tied to the ground rail while they
+sampled, and those at 1 to the reference rail, both floating then, so the charge on the rails from
+the last conversion leaked into the plates through switches that are weak near mid-rail.
+
+## Fix
+
+Every transmission gate is now sized for a time constant within 20 ns on its plate's whole load at
+cap wcs, taken from the reduced array's port matrix (the diagonal of each plate, plus 20 fF of
+wire), at its resistance at 0.55 V at ss (sar10_core lists each). Each bit 8 to 0 slice reaches
+vref and ground through a series switch of its own, gated by the driver's rail lines, so that while
+it samples a plate sees only its own series node. The shared rail switches are gone. This adds two
+devices to each of nine slices and takes two out of the driver; a conversion at ss costs about 10%
+more CPU (convert: 92 s against 83 s).
+
+With the fix, convert reads every input within 1 LSB at all three corners (0 LSB at ss), and
+dc_trimmed at ss reads 0.59 V as 604 with model_agreement at 1 LSB (`signoff sim` of this build).
+
+## What is left
+
+The remaining spread of about 0.3 mV is the tail of the sampling loop, not of any one plate. Read
+0.3 ns before the release, every plate sits within 0.14 mV of vin, and the error decays with one
+time constant of about 28 ns from 150 ns before the release on, against the plan's 20 ns. The vcm
+source's 2 kohm charges C(ref) as well as the array through the two reset switches, which doubles
+its share of the loop. The readings also scatter by about 0.1 mV between conversions that should
+agree, near the solver's own tolerance on these nodes. A bench that holds the memory within 0.1 LSB,
+and a sampling loop that meets it, are not built yet (signoff/pending, history).
