@@ -113,7 +113,7 @@ def trim_offsets(spec, out, run):
     axis.axhspan(-1, 1, color="0.9", zorder=0)
     axis.set_xlabel("mismatch seed")
     axis.set_ylabel("offset (LSB)")
-    title = "Transistors, extracted array: offset before and after the production trim"
+    title = "Transistors, extracted array reduced to its ports: offset before and after the production trim"
     if missing:
         print(f"datasheet_plots.py: no trim figures in {', '.join(missing)}", file=sys.stderr)
         title += f"\n(no figure from {', '.join(missing)})"

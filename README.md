@@ -58,30 +58,51 @@ signoff/pending lists every row and part that is open.
 
 doc/datasheet.md holds every row of the specification at every corner, with the run that made it
 and whether it comes from transistors with the extracted array, a schematic, the model or the logic
-flow, beside the plots in doc/plots/. In short, from the CI run of commit d13f708 (`bash .ci/run` on
-a clean clone beside shared/), every binding row that gave a value is met at all three corners: 16 DC inputs after
-trim within 2 LSB (row 1), comparator offset sigma 1.66 mV (row 2), offset after trim within
-0.5 LSB on the 58 of 60 seed runs that ran through (row 3 and its stretch; the other two stop in
-ngspice with "timestep too small" and stand in signoff/pending), linearity yield 1.00 over 200 seeds on the
-model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision time 5.34 ns at ss (row 6) and
-9.96 uW (row 7), and the model agrees with the transistors within 1 LSB. The same figures land in
-build/signoff/sar10/spec/table.md after `make test`. The project's own vcm_error row stays open
-(signoff/pending).
+flow, beside the plots in doc/plots/. In short, from the CI run of commit 0437df6 (`bash .ci/run` on
+a clean clone beside shared/), every binding row is met at all three corners: 16 DC inputs after
+trim within 1 LSB (row 1), comparator offset sigma 1.66 mV at worst (row 2), offset after trim
+within 0.5 LSB on all 60 seed runs (row 3 and its stretch), linearity yield 1.00 over 200 seeds on
+the model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision time 5.34 ns at ss (row 6)
+and 10.39 uW (row 7), and the model agrees with the transistors within 1 LSB. The drawn array alone
+ends SIGNOFF PASS, the converter SIGNOFF OPEN on the project's own vcm_error row (0.114 LSB at ss
+against 0.1 LSB, signoff/pending). The same figures land in build/signoff/sar10/spec/table.md after
+`make test`.
 
 ### CPU time
 
-| run | CPU of one conversion at tt | CPU of the whole run | wall time |
+| run | CPU of one conversion | CPU of the whole run | wall time |
 |---|---|---|---|
-| budget (architecture, 2-core CI) | 15 s | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
-| first build, CI of 8c525a1, schematic array | 44 to 52 s | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
-| extracted array, CI of b442edd, 5 conversions a trim seed | 32.1 s (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
-| this build, CI of b6db499, 7 conversions a trim seed, model, logic flow | about 25 s at ss (trim_range reading deck to 1.45 us, `rusage`) | 292 CPU-minutes for all of .ci/run | 42.9 min on 8 cores |
+| budget (architecture, 2-core CI) | 15 s at tt | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
+| first build, CI of 8c525a1, schematic array | 44 to 52 s at tt | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
+| extracted array, CI of b442edd, 5 conversions a trim seed | 32.1 s at tt (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
+| extracted array, CI of b6db499, 7 conversions a trim seed, model, logic flow | about 25 s at ss (trim_range reading deck to 1.45 us, `rusage`) | 292 CPU-minutes for all of .ci/run | 42.9 min on 8 cores |
+| this build, CI of 0437df6, the extracted array reduced to its ports | about 12 s at tt (convert: 98 s for 250 ns of reset and 8 conversions) | 122 CPU-minutes for all of .ci/run | 18.9 min on 8 cores |
 
-The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time`. It is
-past the 150 CPU-minute budget, and on a 2-core machine the run would take about 146 minutes, past
-CI's 120. The trim bench's 60 seed runs of 7 conversions are about three fifths of it. The
-conversion budget is missed with the extracted array (conversion_cpu_time in signoff/pending, and
-doc/notes/conversion-cpu-time.md for the attempts and where the time goes).
+The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (7,200 s
+user and 107 s system in the run of 0437df6), so on a 2-core machine at least 61 minutes.
+`make test` prints each bench's share after the sign-off (tools/cpu_table.py), from the CPU that every
+command bench prints (its own and its children's) and the elapsed time of each deck's single-thread
+ngspice run:
+
+| bench | runs | CPU-minutes in the run of 0437df6 |
+|---|---|---|
+| trim (7 conversions a seed, and each seed's first pass and comparator run) | 60 | 85.0 |
+| dc_trimmed (19 conversions and the model's block runs) | 3 | 10.9 |
+| convert | 3 | 5.0 |
+| model_linearity (arrays from the reduction, then the model) | 200 | 3.3 |
+| array_reduction (including two conversions on the extracted array at tt) | 12 | 3.0 |
+| trim_range (18 readings, each stopped 46 ns after the sampling instant) | 3 | 2.9 |
+| logic_flow | 1 | 2.8 |
+| comparator_offset | 60 | 2.1 |
+| first_conversion | 3 | 0.8 |
+| power | 1 | 0.7 |
+| sar10_array (array bench, DRC, LVS, extraction) | | 0.7 |
+| model_dynamic, logic_bench, comparator_delay | 7 | 0.5 |
+| all benches | | 117.7 |
+
+The rest of the 122 minutes is the builds, the unit tests (48 s) and the three planted faults (89 s
+of wall time, run in parallel). doc/notes/conversion-cpu-time.md keeps the attempts behind these
+figures.
 
 ## Set-up and use
 
@@ -133,14 +154,14 @@ specification's ranges, outside CI, written to doc/crossings.md).
 
 ## Known limits of this build
 
-- A conversion costs about 25 s of CPU with the extracted array, against 15 s, and all of .ci/run
-  292 CPU-minutes against 150 (doc/notes/conversion-cpu-time.md).
-- The vcm line is 0.113 LSB off its source at the sampling instant at ss_1p08V_m20C with the
-  extracted array, against the project's 0.1 LSB (doc/notes/sampling-loop-extracted.md).
+- The vcm line is 0.114 LSB off its source at the sampling instant at ss_1p08V_m20C, against the
+  project's 0.1 LSB (doc/notes/sampling-loop-extracted.md).
+- The sampled charge still remembers the previous code by about 0.35 LSB for a 0.59 V input at
+  ss_1p08V_m20C, the tail of a 28 ns sampling loop, and no bench holds that memory yet
+  (doc/notes/sampling-memory.md, signoff/pending).
 - The first conversion after reset reads up to a quarter LSB low, so the production trim discards
   it and the trim bench makes 7 conversions a seed, one more than planned
   (doc/notes/trim-first-conversion.md).
-- Row 1 is met with 2 LSB at ss_1p08V_m20C, at its limit, on one input of sixteen.
 - The production trim's repeat count (16 an input) was chosen on the model at tt on one mismatch
   seed. On the model the offset after trim stays within 1 LSB but not within the 0.5 LSB stretch
   at the 99.9th percentile, because the trim weights from the extracted array are not exact
@@ -148,9 +169,9 @@ specification's ranges, outside CI, written to doc/crossings.md).
 - The model's systematic offset holds the reset pair's injection and not the comparator's kick
   through the bottom-plate switches, which the model has no block run for
   (doc/notes/model-real-number.md).
-- The series midpoints and the top plate reach DC only through rshunt, 5e11 ohm. At 1e12 ohm one
-  mismatch sample had no operating point, and below 5e11 ohm the midpoints' leak moves codes
-  (doc/notes/converter-operating-point.md).
+- Every node still carries rshunt, 5e11 ohm, because the operating point at ss needs it. On the
+  reduced array it leaks 0.0003 LSB from the top plate over a conversion. 1e12, 2e12, 1e13 and
+  1e15 ohm each lost operating points at ss (doc/notes/array-reduction.md).
 - The logic resets with the reset switch open and the counter at its last cycle, so the first
   conversion after reset starts one clock cycle after the release and the first edge raises no valid.
 - OpenSTA infers no clock-gating check on the gate that makes cmp_clk, so only the enable latch's

@@ -9,8 +9,9 @@ set once in production, cancels the channel's offset.
 
 Every figure below names the run that made it and whether it comes from transistors with the
 drawn array extracted, from a schematic, or from the real-number model. The converter figures come
-from transistors: the capacitor array is drawn and extracted (capacitance only) and every other
-block is its hand-written SPICE netlist with estimated wire loads. Nothing else is drawn yet.
+from transistors: the capacitor array is drawn, extracted (capacitance only) and reduced exactly to
+its ports, and every other block is its hand-written SPICE netlist with estimated wire loads.
+Nothing else is drawn yet.
 
 ## Pins
 
@@ -65,49 +66,55 @@ the first conversion should do the same.
 
 ## Specification
 
-Every figure in this section comes from `bash .ci/run` on a clean clone of commit d13f708
+Every figure in this section comes from `bash .ci/run` on a clean clone of commit 0437df6
 (`signoff run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of
-the locked limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). The
-run of commit b6db499 gave the same figures to the printed digit, and the later commits change only
-this document, the README, the notes and the trim bench's rerun of a stopped seed, which was taken
-out again. Where
-a row has samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield).
-"Transistors" means every block on transistors with the drawn array extracted and the logic
-co-simulated; "schematic" a block alone on its netlist; "model" the real-number model with its
-parameters from block runs at the same corner.
+the locked limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Later
+commits change only documents, the plots and their script's title. Where a row has samples, the
+figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield). "Transistors" means every
+block on transistors with the drawn array extracted, reduced exactly to its ports with the seed's
+own capacitor draws, and the logic co-simulated; "schematic" a block alone on its netlist; "model"
+the real-number model with its parameters from block runs at the same corner.
 
 | row (limit) | source | tt | ss | ff |
 |---|---|---|---|---|
-| converts_typical, converts_every_corner: largest code error, 8 DC inputs, trim zero (2 LSB) | transistors | 1 | 1 | 1 |
-| row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 2 | 1 |
+| converts_typical, converts_every_corner: largest code error, 8 DC inputs, trim zero (2 LSB) | transistors | 1 | 0 | 1 |
+| row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 1 | 1 |
 | model_agreement: largest code difference, model against transistors, the same 16 inputs (1 LSB) | model and transistors | 1 | 1 | 1 |
 | row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.61 | 1.62 | 1.66 |
-| row 3, offset_after_trim: offset after trim, worst of the seeds that ran through, 19, 19 and 20 of 20 (1 LSB, stretch 0.5 LSB), open | transistors | 0.25 | 0.25 | 0.50 |
-| row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 51.0 | 51.4 | 50.5 |
+| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.50 | 0.50 | 0.50 |
+| row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 51.0 | 51.4 | 50.4 |
 | row 4, linearity_yield: share of 200 seeds with DNL, INL and codes within the row (0.95) | model | 1.00 | tt only | tt only |
-| row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 58.7 | 59.4 | 58.4 |
-| sfdr_stretch (68 dB) | model | 77.9 | 78.4 | 78.2 |
+| row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 58.6 | 59.5 | 58.4 |
+| sfdr_stretch (68 dB) | model | 77.2 | 79.5 | 78.4 |
 | row 6, decision_time: at 0.42 mV overdrive (20 ns) | schematic | 2.97 | 5.34 | 2.30 |
-| row 7, power: vdda, vref and vcm (30 uW) | transistors | 9.96 | tt only | tt only |
+| row 7, power: vdda, vref and vcm (30 uW) | transistors | 10.39 | tt only | tt only |
 | trim_step: largest step between adjacent signed trim codes (1 LSB) | transistors | 0.60 | 0.59 | 0.61 |
 | trim_weight_order: weights out of order or of the wrong sign (0) | transistors | 0 | 0 | 0 |
-| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV), open | transistors | 0.78 | 0.67 | 0.55 |
-| first_conversion: code error of the first conversion after a 1.9 us reset (2 LSB) | transistors | 0 | 0 | 0 |
+| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV) | transistors | 0.31 | 0.27 | 0.38 |
+| first_conversion: code error of the first conversion after a 1.9 us reset (2 LSB) | transistors | 1 | 0 | 1 |
 | reset_gate_stress: largest voltage across the reset cell (1.65 V) | transistors | 1.48 | 1.50 | 1.46 |
-| top_plate_min: lowest top plate (at least -0.3 V) | transistors | -0.005 | -0.007 | 0.014 |
-| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.147 | 0.002 | 0.280 |
-| vcm_error: vcm pin against its source at the sampling instant (0.1 LSB), open | transistors | 0.025 | 0.113 | 0.014 |
+| top_plate_min: lowest top plate (at least -0.3 V) | transistors | 0.001 | -0.000 | 0.018 |
+| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.160 | 0.044 | 0.278 |
+| vcm_error: vcm pin against its source at the sampling instant (0.1 LSB), open | transistors | 0.026 | 0.114 | 0.011 |
+| array_reduction: reduced port matrix against .ac of the extracted array, largest relative entry difference, nominal and 3 seeds (1e-4) | extracted array | 4.8e-6 | 4.6e-6 | 4.3e-6 |
+| array_reduction_draws: transistor delvto, full against reduced converter deck, 3 seeds (0 mV) | transistors | 0 | 0 | 0 |
+| array_reduction_codes, array_reduction_msb_residue: codes 307 and 716 on both arrays (0), MSB residue difference (0.05 LSB) | transistors | 0, 0.029 | tt only | tt only |
 | logic_bench, logic_reset_unknowns: failures of the Verilator bench around the model, outputs unknown after reset in Icarus (0, 0) | logic | 0, 0 | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations: routed, slow and fast Liberty with 5% derate (0 ns, 0 ns, 0) | logic flow | 23.32 ns, 0.11 ns, 0 | | |
 
-Row 1 (dc_after_trim) is met at every corner, but at ss_1p08V_m20C one input of sixteen (0.59 V)
-is 2 LSB off, at the limit. The model puts the same input 1 LSB off, so part of the error is in the
-drawn array's ratios and part in the transistors (settling or kick) that the model leaves out.
-The vcm row is the project's own, tighter than the plan's budget for a single channel, and is open
-(doc/notes/sampling-loop-extracted.md). Its figure, about 0.1 mV, lies near the solver's tolerance.
+Row 1 (dc_after_trim) is within 1 LSB at every corner. In the first run on the reduced array one
+input of sixteen (0.59 V, converted after 0.41 V) read 2 LSB low at ss_1p08V_m20C, because the
+sampled charge remembered the previous code. The transmission gates are now sized on the plates'
+extracted loads and no plate shares a rail while it samples (doc/notes/sampling-memory.md). Some
+memory is left, about 0.35 LSB for that input in a scratch run, and no bench holds it yet
+(signoff/pending). The vcm row is the project's own, tighter than the plan's budget for a single
+channel, and is open (doc/notes/sampling-loop-extracted.md). Its figure, about 0.1 mV, lies near the
+solver's tolerance.
 
 No schematic-array figures of this build exist, because every whole-converter bench takes the
-extracted array. The first transistor build's schematic-array figures, for a different switch
+extracted array. The reduction is exact to the printed digits of the array_reduction rows, and the
+conversions on the extracted array itself differ only by its own rshunt leak, which grows to about
+0.5 LSB by bit 0 (doc/notes/array-reduction.md). The first transistor build's schematic-array figures, for a different switch
 design, stand in the README for comparison.
 
 ## Offset trim
@@ -122,33 +129,34 @@ arithmetic, the errors and the tester time, and the study on the model behind th
 The trim bench runs the procedure on transistors with one reading an input, because the
 transistor runs have no noise. It makes one discarded conversion, the two trim inputs at trim zero
 and, at the new code, four checks 0.25 LSB apart, all in one transient, on each of the 20 seeds of
-the comparator offset row at every corner. Two of the 60 seed runs (tt_1p20V_25C seed 4 and
-ss_1p08V_m20C seed 13) stop in ngspice with "timestep too small" and give no figure, so rows 3 and
-offset_tracking stand open in signoff/pending with the figures of the other 58
-(doc/notes/transient-solver.md). The plot shows each seed's offset at trim zero and after trim.
+the comparator offset row at every corner. All 60 seed runs ran through, with offsets of -4.5 to
++3 LSB at trim zero and within 0.5 LSB after trim. The plot shows each seed's offset at trim zero
+and after trim.
 
 ![offset before and after trim](plots/trim_offsets.png)
 
 ## Linearity and dynamic range on the model
 
 The real-number model (model/sar10_model.sv) takes the bit and trim capacitances and C(top) from
-an AC run of the extracted array, the comparator's offset from the comparator-alone bench at the
+the extracted array reduced to its ports, the comparator's offset from the comparator-alone bench at the
 same seed, its input noise from .noise, and the reset pair's systematic offset from a run of the
 pair on its array load, all at the bench's corner. doc/notes/model-real-number.md describes it.
 
 | figure (model_dynamic) | tt | ss | ff |
 |---|---|---|---|
-| SINAD (dB) | 58.7 | 59.4 | 58.4 |
-| SFDR (dB) | 77.9 | 78.4 | 78.2 |
-| ENOB (bits) | 9.45 | 9.58 | 9.40 |
+| SINAD (dB) | 58.6 | 59.5 | 58.4 |
+| SFDR (dB) | 77.2 | 79.5 | 78.4 |
+| THD, harmonics 2 to 10, noise off (dB) | -84.9 | -84.9 | -87.2 |
+| SFDR, noise off (dB) | 77.8 | 77.8 | 77.3 |
+| ENOB (bits) | 9.45 | 9.59 | 9.40 |
 | comparator input noise, .noise estimate (uV rms) | 203 | 162 | 219 |
 | the same in LSB at the input (LSB rms) | 0.249 | 0.197 | 0.271 |
-| systematic offset at trim zero, reset pair on its array load (mV) | -0.017 | -0.035 | 0.014 |
-| C(top) at the comparator (pF) | 4.816 | 5.142 | 4.490 |
+| systematic offset at trim zero, reset pair on its array load (mV) | -0.000 | -0.020 | 0.029 |
+| C(top) at the comparator (pF) | 4.816 | 5.142 | 4.491 |
 | one LSB at the comparator (mV) | 0.815 | 0.821 | 0.807 |
 
-Over the 200 seeds of model_linearity at tt the largest DNL was 0.243 LSB and the largest INL
-0.180 LSB, with no missing code, so every seed passed. The comparator's input-referred noise is a
+Over the 200 seeds of model_linearity at tt the largest DNL was 0.242 LSB and the largest INL
+0.181 LSB, with no missing code, so every seed passed. The comparator's input-referred noise is a
 .noise estimate of the input pair frozen halfway through its integration, because ngspice has no
 periodic noise analysis (doc/notes/comparator-noise.md). The sine is -0.5 dBFS, 0.472 V about 0.5 V,
 23 periods in 1,024 points at 18.717 kHz, with comparator and kT/C noise drawn from seed 1.
@@ -158,9 +166,9 @@ code, with noise off.
 On a 1,024-point record with the comparator's noise, the largest spur is a noise bin and not a
 harmonic, so the SFDR row gives the highest bin of the noise floor rather than the converter's
 distortion. The same bench converts the sine a second time with noise off and prints its THD over
-harmonics 2 to 10 (thd_noise_off_db) and its SFDR (sfdr_noise_off_db) beside SINAD and SFDR.
-A signoff sim run of model_dynamic at tt_1p20V_25C on this tree gave -89.9 dB and 76.3 dB, so with
-noise off the largest spur also lies outside harmonics 2 to 10.
+harmonics 2 to 10 and its SFDR, which the table gives. With noise off the largest spur (about
+78 dB) is still not a harmonic, because THD stays near -85 dB, so it is the quantisation of this
+coherent record.
 
 ![model linearity](plots/model_linearity.png)
 
@@ -169,15 +177,16 @@ noise off the largest spur also lies outside harmonics 2 to 10.
 ## Comparator
 
 The comparator is a StrongARM latch with PMOS inputs, followed by a NOR SR latch. Its decision time
-is set mostly by its own delay and hardly by the overdrive above about a millivolt.
+falls slowly with overdrive, at ss from 5.41 ns at 0.1 mV and 5.27 ns at 1 mV to 3.88 ns at 100 mV,
+well inside the 20 ns of row 6 at any overdrive (the sweep behind the plot, this build).
 
 ![decision time against overdrive](plots/decision_time.png)
 
 ## Power
 
 The power bench converts mid-scale four times and averages from the second conversion, on
-transistors with the extracted array at tt_1p20V_25C: 9.96 uW in all, of which 2.62 uW from
-vdda, 7.34 uW from vref and 0.009 uW from vcm, against 30 uW. The logic and the input source
+transistors with the extracted array at tt_1p20V_25C: 10.39 uW in all, of which 3.00 uW from
+vdda, 7.37 uW from vref and 0.008 uW from vcm, against 30 uW. The logic and the input source
 are excluded. The reference charges the extracted bottom plates at every trial, so it takes most of
 it.
 
@@ -195,8 +204,9 @@ are placed symmetric about the centre, and bits 3 to 0 and the dummy unit sit at
 | C(top), every plate and wire on the top plate (pF) | 4.768 | 5.093 | 4.442 |
 | C(top)'s wiring and shields (fF) | 504 | 504 | 504 |
 
-The array is 78,983 um2. DRC is clean, LVS matches 2,178 devices and 20 ports with the 272 dummy
-devices dropped as shorted, and the planted layout fault (a unit of bit 9 wired to bit 8) fails LVS.
+The array is 78,983 um2. The kit's KLayout deck reports no DRC error (signoff notes that it left the
+density and antenna rules out), and LVS matches 2,178 devices and 20 ports; the 272 dummy devices,
+whose plates are both on vssa in the extracted netlist, are dropped as shorted, and the planted layout fault (a unit of bit 9 wired to bit 8) fails LVS.
 `make kit-rules` measures two of the kit's rules with our own script (layout/kit_rules.py): the
 array holds no N+ active, so the tie reach of LU.b has nothing to measure, and no space beside a
 wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
@@ -205,16 +215,19 @@ wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
 
 ## What was run and what was not
 
-Run, in the CI run named above: every bench of both configurations at all three corners, the
-comparator offset on 20 seeds, the trim bench on the same 20 seeds at every corner, model_linearity
-on 200 seeds at tt, and the three planted faults (the MSB slices' controls swapped against
-converts_typical, the comparator's input pair at a tenth of its width against sinad, and the logic's
-comparator enable one cycle too long against logic_bench), each of which failed its row. The plots
+Run, in the CI run named above: every bench that a row uses, at all three corners, the comparator
+offset on 20 seeds, the trim bench on the same 20 seeds at every corner, array_reduction on three
+seeds at every corner, model_linearity on 200 seeds at tt, and the three planted faults (the MSB
+slices' controls swapped against converts_typical, the comparator's input pair at a tenth of its
+width against sinad, and the logic's comparator enable one cycle too long against logic_bench), each
+of which failed its row. signoff left out comparator_noise and topreset, which no row uses; the
+model's block runs take the comparator's .noise and the reset pair's offset themselves. The plots
 come from the same run's folders and from an overdrive sweep of comparator_delay at each corner
 (`make datasheet-plots`).
 
 Not run: any block other than the array drawn or extracted, a transient noise simulation of the
 converter (the model carries the noise), the second channel and its crosstalk through a shared vcm,
-and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md). `make crossings`
-last ran on commit 76b643b, before this build's trim, model and logic work, and its report is
+a bench that holds the memory of the previous code (signoff/pending), and the trim repeat study at
+any corner but tt on seed 1 (doc/trim_procedure.md). `make crossings` last ran on commit 76b643b,
+before this build's trim, model and logic work and the resized sampling gates, and its report is
 doc/crossings.md.

@@ -73,5 +73,6 @@ below anything a conversion shows. The first passes run no analysis, so rshunt d
 
 One conversion on the reduced array costs about 10 s of CPU (convert at ss_1p08V_m20C: 83 s for 250
 ns of reset and 8 conversions; the trim bench: 23 to 26 CPU-minutes for 20 seeds of 7 conversions
-at each corner), against about 25 s on the extracted array. The README's table gives each bench's
-share of the CI run.
+at each corner), against about 25 s on the extracted array. These runs came before the sampling
+gates were resized (sampling-memory.md), which added about 10%. The README's table gives each
+bench's share of the CI run.

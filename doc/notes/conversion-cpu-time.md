@@ -117,5 +117,8 @@ conversion to 15 s with the array extracted, so the figure stays open.
 The extracted array is a linear capacitor network, so tools/array_reduction.py replaces it by its
 exact port matrix, 210 plain capacitors, in every whole-converter bench (array-reduction.md). A
 conversion then costs about 10 s of CPU (convert at ss_1p08V_m20C: 83 s for 250 ns of reset and
-eight conversions, `signoff sim` on this build), against about 25 s on the extracted array, with
-codes equal and the MSB residue within 0.03 LSB at tt. The README's CPU table gives the CI run.
+eight conversions, `signoff sim` before the gate change below), against about 25 s on the extracted array, with
+codes equal and the MSB residue within 0.03 LSB at tt. With the resized sampling gates and series
+switches of sampling-memory.md, convert took 94 to 107 s for its eight conversions at the three
+corners in the CI run of 0437df6, about 12 s a conversion on a busy machine. All of .ci/run took 122
+CPU-minutes (CI run of 0437df6), within the 150, and the README's table gives each bench's share.
