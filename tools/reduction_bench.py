@@ -137,7 +137,7 @@ def conversion_figures(setup):
     ports, matrix = array_reduction.nominal_port_matrix(setup)
     top = ports.index("top")
     array = -sum(matrix[top, ports.index(plate)] for plate in [f"b{bit}" for bit in range(10)] + ["bd"])
-    lsb_at_comparator = matrix[top, top] and array / matrix[top, top] * setup["vref"] / CODES
+    lsb_at_comparator = array / matrix[top, top] * setup["vref"] / CODES
 
     figures = {"code_difference": max(abs(a - b) for a, b in zip(codes_extracted, codes_reduced))}
     for index, code in enumerate(CHECK_CODES):
@@ -159,7 +159,7 @@ def draw_figures(setup):
     """The same MOSFET draws in the converter with the extracted and with the reduced array."""
     deck = residues_deck(setup)
     netlist = Path(setup["netlist"]).read_text()
-    ports, body = array_reduction.subcircuit(netlist)
+    _, body = array_reduction.subcircuit(netlist)
     capacitors, _ = array_reduction.elements(body)
     devices = array_reduction.drawn_devices(capacitors)
     full = simulation.run_ngspice(setup, "draws_extracted", array_reduction.draw_deck(
