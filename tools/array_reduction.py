@@ -258,32 +258,37 @@ def replace_subcircuit(text, replacement, name=ARRAY):
     return result
 
 
+def extracted_array(setup):
+    """Ports, capacitors and shorted pairs of the extracted array in setup's netlist."""
+    ports, body = subcircuit(Path(setup["netlist"]).read_text())
+    capacitors, shorts = elements(body)
+    return ports, capacitors, shorts
+
+
+def reduce(setup, ports, capacitors, shorts, drawn):
+    """The port matrix in fF, each cap_cmim at the corner's value times its draw in drawn (or 1)."""
+    geometries = sorted({value[1:] for *_, value in drawn_devices(capacitors)})
+    nominal = nominal_farads(setup, geometries)
+    matrix = nodal_matrix(ports, device_farads(capacitors, nominal, drawn), shorts)
+    return schur_complement(matrix, len(ports))
+
+
 def port_matrix(setup, deck, instance, name="array"):
     """The array's port matrix in fF at this corner and seed, for the array placed as in deck.
 
     deck must include setup's netlist, which holds the extracted array. Its first pass prints each
     cap_cmim's drawn scale, so under a mismatch sample the reduction takes this deck's own draws.
     """
-    text = Path(setup["netlist"]).read_text()
-    ports, body = subcircuit(text)
-    capacitors, shorts = elements(body)
+    ports, capacitors, shorts = extracted_array(setup)
     devices = drawn_devices(capacitors)
     output = simulation.run_ngspice(setup, f"{name}_draws", draw_deck(deck, instance, devices))
-    drawn = scales(output, instance, devices)
-    geometries = sorted({value[1:] for *_, value in devices})
-    nominal = nominal_farads(setup, geometries)
-    matrix = nodal_matrix(ports, device_farads(capacitors, nominal, drawn), shorts)
-    return ports, schur_complement(matrix, len(ports))
+    return ports, reduce(setup, ports, capacitors, shorts, scales(output, instance, devices))
 
 
 def nominal_port_matrix(setup):
     """The port matrix with every cap_cmim at the corner's value and no mismatch draw."""
-    ports, body = subcircuit(Path(setup["netlist"]).read_text())
-    capacitors, shorts = elements(body)
-    geometries = sorted({value[1:] for *_, value in drawn_devices(capacitors)})
-    nominal = nominal_farads(setup, geometries)
-    matrix = nodal_matrix(ports, device_farads(capacitors, nominal, {}), shorts)
-    return ports, schur_complement(matrix, len(ports))
+    ports, capacitors, shorts = extracted_array(setup)
+    return ports, reduce(setup, ports, capacitors, shorts, {})
 
 
 def reduced_setup(setup, deck, instance, name="array"):

@@ -87,8 +87,7 @@ def relative_difference(reduced, measured):
 
 
 def port_matrix_figures(setup):
-    netlist = Path(setup["netlist"]).read_text()
-    ports, _ = array_reduction.subcircuit(netlist)
+    ports, _, _ = array_reduction.extracted_array(setup)
     deck = ac_deck(setup, ports)
     _, reduced = array_reduction.port_matrix(setup, deck, ALONE_ARRAY, "alone")
     measured = parse_port_matrix(simulation.run_ngspice(setup, "port_matrix_ac", deck), ports)
@@ -158,9 +157,7 @@ def conversion_figures(setup):
 def draw_figures(setup):
     """The same MOSFET draws in the converter with the extracted and with the reduced array."""
     deck = residues_deck(setup)
-    netlist = Path(setup["netlist"]).read_text()
-    _, body = array_reduction.subcircuit(netlist)
-    capacitors, _ = array_reduction.elements(body)
+    _, capacitors, _ = array_reduction.extracted_array(setup)
     devices = array_reduction.drawn_devices(capacitors)
     full = simulation.run_ngspice(setup, "draws_extracted", array_reduction.draw_deck(
         deck, CONVERTER_ARRAY, devices, DRAW_PROBES))

@@ -107,11 +107,12 @@ def run_readings(setup):
     """
     lines, reduced = [], None
     for index, (level, code, sign) in enumerate(RUNS):
-        deck = simulation.bench_deck(setup, "bench/trim_range.spice", {
-            "trim_code": f".param trim_code={code} trim_sign={sign} vin_level={level}"})
+        parameters = {"trim_code": f".param trim_code={code} trim_sign={sign} vin_level={level}"}
         if reduced is None:
-            _, reduced = array_reduction.reduced_deck(setup, deck, "xcore.xarray", "trim_range")
-        deck = deck.replace(f".include {setup['netlist']}", f".include {reduced['netlist']}")
+            _, reduced = array_reduction.reduced_deck(
+                setup, simulation.bench_deck(setup, "bench/trim_range.spice", parameters),
+                "xcore.xarray", "trim_range")
+        deck = simulation.bench_deck(reduced, "bench/trim_range.spice", parameters)
         output = simulation.run_ngspice(reduced, f"reading_{index}", deck)
         difference = simulation.parse_value(output, "difference_mv")
         lines.append(f"trim_reading {level} {code} {sign} {difference}")
