@@ -198,6 +198,15 @@ def test_garbled_standard_input_fails(text, words):
     assert words in result.stderr
 
 
+def test_byte_order_mark_is_named(tmp_path):
+    path = tmp_path / "readings.csv"
+    path.write_bytes(b"\xef\xbb\xbf" + (CASES / "trim_high_offset.csv").read_bytes())
+    result = run_tool(path, "--repeats", 8)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "byte-order mark" in result.stderr
+
+
 def test_missing_file_fails(tmp_path):
     result = run_tool(tmp_path / "absent.csv")
     assert result.returncode == 1

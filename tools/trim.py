@@ -33,6 +33,9 @@ def tester_inputs(vref=1.0, transition=TRANSITION):
 
 def parse_readings(text):
     """(vin, code) pairs from the tester's CSV text, header line first."""
+    if text.startswith("\ufeff"):
+        raise TesterDataError("line 1 starts with a UTF-8 byte-order mark, which the readings must not carry "
+                              "(save them as plain ASCII)")
     rows = [
         (number, row)
         for number, row in enumerate(csv.reader(text.splitlines()), 1)
@@ -165,10 +168,11 @@ def main(argv=None):
 
     try:
         if args.readings == "-":
-            text = sys.stdin.read()
+            data = sys.stdin.buffer.read()
         else:
-            with open(args.readings, newline="") as source:
-                text = source.read()
+            with open(args.readings, "rb") as source:
+                data = source.read()
+        text = data.decode("utf-8")
         offset, sign, steps = procedure(parse_readings(text), args.vref, args.repeats)
     except (OSError, UnicodeDecodeError, csv.Error, TesterDataError) as error:
         print(f"trim.py: {error}", file=sys.stderr)

@@ -36,7 +36,8 @@ bench at tt_1p20V_25C), so it is never counted (doc/notes/trim-first-conversion.
 The readings are a CSV file in ASCII. Its first line is exactly `vin_v,code`. Every following line
 holds one conversion: the input level in volts as a decimal number, a comma, and the code read as a
 decimal integer from 0 to 1023. Lines may come in any order. Blank lines and lines starting with `#`
-are skipped, so a part number can go in a comment.
+are skipped, so a part number can go in a comment. Some spreadsheet programs start a UTF-8 file
+with a byte-order mark, and trim.py refuses such a file, so the readings must be saved as plain ASCII.
 
 ```
 vin_v,code
@@ -88,6 +89,7 @@ trim.py exits with 1, prints its reason on stderr and prints nothing on stdout i
 | case | example of the message |
 |---|---|
 | file missing or unreadable | `[Errno 2] No such file or directory` |
+| byte-order mark before the header | `line 1 starts with a UTF-8 byte-order mark, ...` |
 | no header, or a wrong one | `line 1: header is not vin_v,code` |
 | header but no readings | `no readings after the header line` |
 | wrong number of fields | `line 17: expected 2 fields (vin_v,code), got 3` |
@@ -102,7 +104,7 @@ trim.py exits with 1, prints its reason on stderr and prints nothing on stdout i
 | mean codes too far apart | `mean codes ... are further apart than half an LSB and noise allow` |
 | offset beyond the trim reach | `offset of 64.50 LSB is beyond the trim reach of 63.5 LSB` |
 
-tests/test_trim.py checks every row with the case files in tests/cases/trim_*.csv.
+tests/test_trim.py checks every row, most of them with the case files in tests/cases/trim_*.csv.
 
 ## Repeat count
 
