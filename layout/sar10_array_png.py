@@ -18,13 +18,15 @@ COLOURS = {
     (134, 0): 0xf0a000,  # TopMetal2, top-plate lines
 }
 
+SCALE_UM = 100.0
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1600)
-    parser.add_argument("--height", type=int, default=620)
+    parser.add_argument("--height", type=int, default=700)
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()
@@ -43,8 +45,25 @@ def main(argv=None):
             properties.transparent = True
         view.set_layer_properties(node, properties)
         node.next()
-    view.zoom_fit()
-    view.save_image(args.png, args.width, args.height)
+
+    # scale bar under the lower left corner
+    extent = view.active_cellview().cell.dbbox()
+    gap = 0.08 * extent.height()
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(extent.left, extent.bottom - gap)
+    ruler.p2 = db.DPoint(extent.left + SCALE_UM, extent.bottom - gap)
+    ruler.style = lay.Annotation.StyleCrossBoth
+    ruler.outline = lay.Annotation.OutlineDiag
+    ruler.fmt = f"{SCALE_UM:.0f} um"
+    ruler.main_position = lay.Annotation.PositionCenter
+    ruler.main_yalign = lay.Annotation.AlignTop
+    view.set_config("ruler-color", "#000000")
+    view.insert_annotation(ruler)
+
+    # a resolution of a third draws the bar's label three times the screen size, the layout unchanged
+    frame = extent.enlarged(0.02 * extent.width(), 0.02 * extent.height())
+    frame += db.DPoint(extent.left, extent.bottom - 2.5 * gap)
+    view.save_image_with_options(args.png, args.width, args.height, 1, 1, 1 / 3, frame, False)
     return 0
 
 

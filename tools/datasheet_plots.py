@@ -12,12 +12,21 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 import spectrum  # noqa: E402
 
 CODES = 1024
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_m20C", "ff_1p32V_85C"]
 SAMPLE_RATE_HZ = 10e6 / 12
+DPI = 80
+
+# limits drawn on the plots
+DNL_LIMIT_LSB = 0.5
+INL_LIMIT_LSB = 1.0
+OFFSET_LIMIT_LSB = 1.0
+OFFSET_STRETCH_LSB = 0.5
+HALF_LSB_MV = 0.42
 
 
 class PlotError(RuntimeError):
@@ -43,29 +52,68 @@ def figures_of(log):
 
 
 def save(figure, path, run):
-    figure.text(0.99, 0.005, run, ha="right", va="bottom", fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, dpi=80)
+    # the footer is 9 pt, which stays legible at the 560 px the plots are drawn at
+    footer_height = 16 / (figure.get_figheight() * DPI)
+    figure.text(0.99, 0.004, run, ha="right", va="bottom", fontsize=9, color="0.25")
+    figure.tight_layout(rect=(0, footer_height, 1, 1))
+    figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
 
-def linearity(spec, out, run):
-    rows = read_csv(spec / "model_linearity/tt_1p20V_25C_sample_1/linearity.csv")
-    codes = [int(row["code"]) for row in rows]
-    levels = [float(row["transition_v"]) for row in rows]
-    dnl = [float(row["dnl_lsb"]) for row in rows]
-    inl = [float(row["inl_lsb"]) for row in rows]
-    vref = 1.0
+def sample_number(folder):
+    return int(folder.name.rsplit("_", 1)[1])
 
-    figure, axes = plt.subplots(3, 1, figsize=(7, 6.5), sharex=True)
-    axes[0].plot(codes, [level * CODES / vref - code for code, level in zip(codes, levels)], lw=0.7)
-    axes[0].set_ylabel("transition error (LSB)")
-    axes[1].plot(codes, dnl, lw=0.7)
-    axes[1].set_ylabel("DNL (LSB)")
-    axes[2].plot(codes, inl, lw=0.7)
-    axes[2].set_ylabel("INL (LSB)")
-    axes[2].set_xlabel("code")
-    axes[0].set_title("Model, kit capacitor mismatch, seed 1, tt_1p20V_25C, noise off", fontsize=9)
+
+def linearity(spec, out, run):
+    samples = sorted(spec.glob("model_linearity/tt_1p20V_25C_sample_*"), key=sample_number)
+    if not samples:
+        raise PlotError(f"no model_linearity runs in {spec}")
+
+    seeds, dnl_curves, inl_curves, dnl_worst, inl_worst = [], [], [], [], []
+    for folder in samples:
+        rows = read_csv(folder / "linearity.csv")
+        if [int(row["code"]) for row in rows] != list(range(1, CODES)):
+            raise PlotError(f"{folder / 'linearity.csv'} does not hold codes 1 to {CODES - 1}")
+        # the top code has no upper transition, so it has no width
+        dnl = [float(row["dnl_lsb"]) for row in rows[:-1]]
+        inl = [float(row["inl_lsb"]) for row in rows]
+        if not all(math.isfinite(value) for value in dnl + inl):
+            raise PlotError(f"{folder / 'linearity.csv'} holds a DNL or INL that is not a number")
+        dnl_curves.append(dnl)
+        inl_curves.append(inl)
+
+        values = figures_of(folder / "command.log")
+        if "dnl_max_lsb" not in values or "inl_max_lsb" not in values:
+            raise PlotError(f"{folder / 'command.log'} gives no dnl_max_lsb or inl_max_lsb")
+        seeds.append(sample_number(folder))
+        dnl_worst.append(values["dnl_max_lsb"])
+        inl_worst.append(values["inl_max_lsb"])
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 7.2), gridspec_kw={"height_ratios": [1, 1, 1.2]})
+    per_code = list(zip(*dnl_curves))
+    axes[0].fill_between(range(1, CODES - 1), [min(values) for values in per_code],
+                         [max(values) for values in per_code], step="mid", lw=0, color="C0")
+    axes[0].set_ylabel("DNL (LSB)")
+    per_code = list(zip(*inl_curves))
+    axes[1].fill_between(range(1, CODES), [min(values) for values in per_code],
+                         [max(values) for values in per_code], step="mid", lw=0, color="C0")
+    axes[1].set_ylabel("INL (LSB)")
+    for axis in axes[:2]:
+        axis.set_xlim(0, CODES)
+        axis.set_xlabel("code")
+    axes[0].set_title(f"Model, tt_1p20V_25C, noise off: range over {len(samples)} kit mismatch seeds at each code",
+                      fontsize=9)
+    axes[2].set_title("Each seed's largest DNL and INL against row 4", fontsize=9)
+
+    axes[2].plot(seeds, dnl_worst, "o", ms=2.5, label="DNL")
+    axes[2].plot(seeds, inl_worst, "s", ms=2.5, label="INL")
+    axes[2].axhline(DNL_LIMIT_LSB, color="C0", ls="--", lw=0.8, label=f"DNL limit, {DNL_LIMIT_LSB} LSB")
+    axes[2].axhline(INL_LIMIT_LSB, color="C1", ls="--", lw=0.8, label=f"INL limit, {INL_LIMIT_LSB:.0f} LSB")
+    axes[2].set_ylim(0, 1.1 * INL_LIMIT_LSB)
+    axes[2].set_xlabel("mismatch seed")
+    axes[2].set_ylabel("largest magnitude (LSB)")
+    axes[2].legend(fontsize=7, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.28), frameon=False,
+                   markerscale=2)
     for axis in axes:
         axis.grid(True, lw=0.3)
     save(figure, out / "model_linearity.png", run)
@@ -92,10 +140,10 @@ def sine_spectrum(spec, out, run):
 
 
 def trim_offsets(spec, out, run):
-    figure, axis = plt.subplots(figsize=(7, 3.6))
+    figure, axis = plt.subplots(figsize=(7, 4.0))
     missing = []
     for shift, corner in enumerate(CORNERS):
-        samples = sorted(spec.glob(f"trim/{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        samples = sorted(spec.glob(f"trim/{corner}_sample_*"), key=sample_number)
         if not samples:
             raise PlotError(f"no trim runs at {corner} in {spec}")
         seeds, before, after = [], [], []
@@ -105,12 +153,18 @@ def trim_offsets(spec, out, run):
             if "offset_before_lsb" not in values or "offset_after_lsb" not in values:
                 missing.append(folder.name)
                 continue
-            seeds.append(int(folder.name.rsplit("_", 1)[1]) + (shift - 1) * 0.2)
+            seeds.append(sample_number(folder) + (shift - 1) * 0.2)
             before.append(values["offset_before_lsb"])
             after.append(values["offset_after_lsb"])
-        axis.plot(seeds, before, "o", ms=3, label=f"before trim, {corner}")
-        axis.plot(seeds, after, "s", ms=3, label=f"after trim, {corner}")
-    axis.axhspan(-1, 1, color="0.9", zorder=0)
+        colour = f"C{shift}"
+        axis.plot(seeds, before, "o", ms=3.5, mfc="none", color=colour, label=f"before trim, {corner}")
+        axis.plot(seeds, after, "s", ms=3, color=colour, label=f"after trim, {corner}")
+    axis.axhspan(-OFFSET_LIMIT_LSB, OFFSET_LIMIT_LSB, color="0.9", zorder=0,
+                 label=f"limit after trim, {OFFSET_LIMIT_LSB:.0f} LSB")
+    for sign in (1, -1):
+        axis.axhline(sign * OFFSET_STRETCH_LSB, color="0.4", ls="--", lw=0.7, zorder=1,
+                     label=f"stretch limit, {OFFSET_STRETCH_LSB} LSB" if sign > 0 else None)
+    axis.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     axis.set_xlabel("mismatch seed")
     axis.set_ylabel("offset (LSB)")
     title = "Transistors, extracted array reduced to its ports: offset before and after the production trim"
@@ -118,14 +172,16 @@ def trim_offsets(spec, out, run):
         print(f"datasheet_plots.py: no trim figures in {', '.join(missing)}", file=sys.stderr)
         title += f"\n(no figure from {', '.join(missing)})"
     axis.set_title(title, fontsize=9)
-    axis.legend(fontsize=6, ncol=3)
+
+    # below the axes, so that no seed is hidden whatever its offset
+    axis.legend(fontsize=7, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.17), frameon=False)
     axis.grid(True, lw=0.3)
     save(figure, out / "trim_offsets.png", run)
 
 
 def decision_time(sweep, out, run):
     rows = read_csv(sweep / "values.csv")
-    figure, axis = plt.subplots(figsize=(7, 3.4))
+    figure, axis = plt.subplots(figsize=(7, 3.7))
     for corner in CORNERS:
         points = []
         for row in rows:
@@ -136,11 +192,14 @@ def decision_time(sweep, out, run):
             raise PlotError(f"no decision times at {corner} in {sweep}")
         points.sort()
         axis.semilogx([p[0] for p in points], [p[1] for p in points], "o-", ms=3, label=corner)
-    axis.axvline(0.42, color="0.5", lw=0.5)
+    axis.axvline(HALF_LSB_MV, color="0.5", lw=0.7, ls="--")
+    axis.annotate(f"{HALF_LSB_MV} mV, half an LSB\nat the comparator (row 6)", (HALF_LSB_MV, 0.5),
+                  xycoords=("data", "axes fraction"), xytext=(4, 0), textcoords="offset points",
+                  fontsize=7, color="0.3", va="center")
     axis.set_xlabel("overdrive at the comparator (mV)")
     axis.set_ylabel("clock edge to cmp (ns)")
     axis.set_title("Schematic comparator with its load: decision time against overdrive", fontsize=9)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2), frameon=False)
     axis.grid(True, lw=0.3, which="both")
     save(figure, out / "decision_time.png", run)
 
