@@ -57,8 +57,9 @@ a binding row would fail, medium where a row could pass without holding, and low
        1.32 V, 85 C, about 3.5 mV out of the top plate during a 1.0 V conversion.
      - high
      - Boosted-gate or long-channel reset switches, with a droop budget of 0.25 LSB at ff, 85 C.
-     - convert includes 0.95 V at every corner. The topreset bench prints ron at ss and droop at ff,
-       and make crossings runs it at ff, 1.08 V, 85 C (doc/crossings.md).
+     - convert includes 0.95 V at every corner. The topreset bench prints ron and droop, but no row
+       uses it, so sign-off does not run it. make crossings last ran it on commit 76b643b, at ss,
+       1.08 V, -20 C and at three crossings including ff, 1.08 V, 85 C (doc/crossings.md).
    * - R6
      - The top plate floated for 50 ns while the bottom plates still tracked vin, so a falling input
        could pull it below ground.
@@ -85,9 +86,9 @@ a binding row would fail, medium where a row could pass without holding, and low
      - The whole-converter runs need about 2.2 CPU hours, and extracting the array may cost as much
        again.
      - medium
-     - At most 5 conversions per trim run and a CPU table per bench.
+     - A conversion count per trim seed (5 in the first plan, 7 as built, R18) and a CPU table per bench.
      - The README's CPU table gives every bench's share of the CI run. The array is drawn and
-       extracted (R19), and the trim bench makes 7 conversions a seed (R18).
+       extracted (R19), and every whole-converter bench runs on it reduced to its ports (R27).
    * - C1
      - Only the full trim codes were simulated, which select every weight together. Two swapped top
        weights would pass every row and mistrim a 15 mV channel by 16 LSB.
@@ -111,8 +112,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - tools/trim.py takes a repeat count per input and averages the codes. Transistor runs keep a
        count of one. The count for production is to be chosen on the model with comparator noise over
        many seeds.
-     - tools/trim_repeat_study.py chose 16 repeats an input on the model with comparator noise
-       (doc/trim_procedure.md)
+     - tools/trim_repeat_study.py chose 16 repeats an input on the model with comparator noise, at
+       tt_1p20V_25C on mismatch seed 1 only, not over many seeds (doc/trim_procedure.md)
    * - R10
      - One conversion cost 44 to 52 s of CPU at tt against 15 s, and the sign-off run 328 CPU-minutes,
        near three hours on a 2-core CI machine.
@@ -155,7 +156,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - The vcm error at the sampling instant is printed and held within 0.1 LSB. Crosstalk through a
        shared vcm waits for the second channel.
      - convert at every corner, project row vcm_error, open at ss with the extracted array
-       (0.113 LSB, signoff/pending and doc/notes/sampling-loop-extracted.md)
+       (0.114 LSB in the CI run of 0437df6, signoff/pending and
+       doc/notes/sampling-loop-extracted.md)
    * - R15
      - The reset gate is not boosted during the first reset after power-up, so the first conversion
        may start from a top plate that never reached vcm at ss, -20 C.
@@ -204,7 +206,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - Every plate and midpoint of a dummy cell is tied to vssa, a port of sar10_caparray, so LVS drops
        them as shorted devices.
      - LVS of the 64-unit patch (doc/notes/array-check-times.md) and of the array
-       (signoff/sar10_array.toml)
+       (signoff/sar10_array.toml), which compares 2,178 of the 2,450 extracted devices. The 272
+       left out have both plates on vssa.
    * - R22
      - A fault planted in the model's own code does not show that the model takes its parameters from
        block runs.

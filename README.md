@@ -56,17 +56,22 @@ signoff/pending lists every row and part that is open.
 
 ## Results
 
-doc/datasheet.md holds every row of the specification at every corner, with the run that made it
-and whether it comes from transistors with the extracted array, a schematic, the model or the logic
+doc/datasheet.md holds every row of the specification at every corner, with the run that made it and
+whether it comes from transistors with the extracted array, a schematic, the model or the logic
 flow, beside the plots in doc/plots/. In short, from the CI run of commit 0437df6 (`bash .ci/run` on
-a clean clone beside shared/), every binding row is met at all three corners: 16 DC inputs after
-trim within 1 LSB (row 1), comparator offset sigma 1.66 mV at worst (row 2), offset after trim
-within 0.5 LSB on all 60 seed runs (row 3 and its stretch), linearity yield 1.00 over 200 seeds on
-the model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision time 5.34 ns at ss (row 6)
-and 10.39 uW (row 7), and the model agrees with the transistors within 1 LSB. The drawn array alone
-ends SIGNOFF PASS, the converter SIGNOFF OPEN on the project's own vcm_error row (0.114 LSB at ss
-against 0.1 LSB, signoff/pending). The same figures land in build/signoff/sar10/spec/table.md after
-`make test`.
+a clean clone beside shared/), every binding row is met, rows 4 and 7 at tt and the others at all
+three corners: 16 DC inputs after trim within 1 LSB (row 1), comparator offset sigma 1.66 mV at
+worst (row 2), offset after trim within 0.5 LSB on all 60 seed runs (row 3 and its stretch),
+linearity yield 1.00 over 200 seeds on the model (row 4), SINAD 58.4 dB at worst on the model
+(row 5), decision time 5.34 ns at ss (row 6) and 10.39 uW (row 7), and the model agrees with the
+transistors within 1 LSB. The drawn array alone ends SIGNOFF PASS, the converter SIGNOFF OPEN on the
+project's own vcm_error row (0.114 LSB at ss against 0.1 LSB, signoff/pending).
+
+After `make test`, signoff writes the converter's rows to build/signoff/sar10/spec/table.md, one line
+a row with its worst figure over every corner and seed, where that fell, the least and the greatest
+figure, and the status. Most rows are labelled there by their description rather than their name,
+and a row whose bench uses a block with no extracted layout reads "met on the schematic", even where
+the array in it is extracted. The figure of each corner and seed is in spec/values.csv beside it.
 
 ### CPU time
 
@@ -75,7 +80,6 @@ against 0.1 LSB, signoff/pending). The same figures land in build/signoff/sar10/
 | budget (architecture, 2-core CI) | 15 s at tt | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
 | first build, CI of 8c525a1, schematic array | 44 to 52 s at tt | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
 | extracted array, CI of b442edd, 5 conversions a trim seed | 32.1 s at tt (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
-| extracted array, CI of b6db499, 7 conversions a trim seed, model, logic flow | about 25 s at ss (trim_range reading deck to 1.45 us, `rusage`) | 292 CPU-minutes for all of .ci/run | 42.9 min on 8 cores |
 | this build, CI of 0437df6, the extracted array reduced to its ports | about 12 s at tt (convert: 98 s for 250 ns of reset and 8 conversions) | 122 CPU-minutes for all of .ci/run | 18.9 min on 8 cores |
 
 The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (7,200 s

@@ -66,14 +66,15 @@ the first conversion should do the same.
 
 ## Specification
 
-Every figure in this section comes from `bash .ci/run` on a clean clone of commit 0437df6
-(`signoff run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of
-the locked limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Later
-commits change only documents, the plots and their script's title. Where a row has samples, the
-figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield). "Transistors" means every
-block on transistors with the drawn array extracted, reduced exactly to its ports with the seed's
-own capacitor draws, and the logic co-simulated; "schematic" a block alone on its netlist; "model"
-the real-number model with its parameters from block runs at the same corner.
+Every figure in this section comes from `bash .ci/run` on a clean clone of commit 0437df6 (`signoff
+run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of the locked
+limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Later commits,
+which have not been through CI, change the documents, the plots' script, trim.py's input checks and
+the code of the reduction benches, which is meant to leave every figure as it is. Where a row has
+samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield). "Transistors"
+means every block on transistors with the drawn array extracted, reduced exactly to its ports with
+the seed's own capacitor draws, and the logic co-simulated; "schematic" a block alone on its
+netlist; "model" the real-number model with its parameters from block runs at the same corner.
 
 | row (limit) | source | tt | ss | ff |
 |---|---|---|---|---|
@@ -155,13 +156,14 @@ pair on its array load, all at the bench's corner. doc/notes/model-real-number.m
 | C(top) at the comparator (pF) | 4.816 | 5.142 | 4.491 |
 | one LSB at the comparator (mV) | 0.815 | 0.821 | 0.807 |
 
-Over the 200 seeds of model_linearity at tt the largest DNL was 0.242 LSB and the largest INL
-0.181 LSB, with no missing code, so every seed passed. The comparator's input-referred noise is a
-.noise estimate of the input pair frozen halfway through its integration, because ngspice has no
-periodic noise analysis (doc/notes/comparator-noise.md). The sine is -0.5 dBFS, 0.472 V about 0.5 V,
-23 periods in 1,024 points at 18.717 kHz, with comparator and kT/C noise drawn from seed 1.
-model_agreement compares the model with the transistors on dc_trimmed's 16 inputs at the same trim
-code, with noise off.
+Over the 200 seeds of model_linearity at tt the largest DNL was 0.242 LSB and the largest INL 0.181
+LSB, with no missing code, so every seed passed. The linearity plot shows the range of DNL and INL
+at each code over the 200 seeds, and each seed's largest DNL and INL against row 4. The comparator's
+input-referred noise is a .noise estimate of the input pair frozen halfway through its integration,
+because ngspice has no periodic noise analysis (doc/notes/comparator-noise.md). The sine is -0.5
+dBFS, 0.472 V about 0.5 V, 23 periods in 1,024 points at 18.717 kHz, with comparator and kT/C noise
+drawn from seed 1. model_agreement compares the model with the transistors on dc_trimmed's 16 inputs
+at the same trim code, with noise off.
 
 On a 1,024-point record with the comparator's noise, the largest spur is a noise bin and not a
 harmonic, so the SFDR row gives the highest bin of the noise floor rather than the converter's
@@ -177,8 +179,11 @@ coherent record.
 ## Comparator
 
 The comparator is a StrongARM latch with PMOS inputs, followed by a NOR SR latch. Its decision time
-falls slowly with overdrive, at ss from 5.41 ns at 0.1 mV and 5.27 ns at 1 mV to 3.88 ns at 100 mV,
-well inside the 20 ns of row 6 at any overdrive (the sweep behind the plot, this build).
+changes little below 1 mV of overdrive and falls by about a quarter over the next two decades, at ss
+from 5.41 ns at 0.1 mV and 5.27 ns at 1 mV to 3.88 ns at 100 mV. Row 6 takes half an LSB at the
+comparator (0.42 mV), where ss gives 5.34 ns against 20 ns. The plot comes from the overdrive sweep
+that `make datasheet-plots` runs through signoff sim on the schematic comparator, whose 0.42 mV
+points equal the CI run's decision_time figures.
 
 ![decision time against overdrive](plots/decision_time.png)
 
@@ -204,9 +209,12 @@ are placed symmetric about the centre, and bits 3 to 0 and the dummy unit sit at
 | C(top), every plate and wire on the top plate (pF) | 4.768 | 5.093 | 4.442 |
 | C(top)'s wiring and shields (fF) | 504 | 504 | 504 |
 
-The array is 78,983 um2. The kit's KLayout deck reports no DRC error (signoff notes that it left the
-density and antenna rules out), and LVS matches 2,178 devices and 20 ports; the 272 dummy devices,
-whose plates are both on vssa in the extracted netlist, are dropped as shorted, and the planted layout fault (a unit of bit 9 wired to bit 8) fails LVS.
+The array is 78,983 um2. The kit's KLayout DRC deck finds no violation in the rules that signoff ran.
+Signoff notes that density rules run only on cells marked for them, which the array is not, and that
+antenna rules are not run, so neither set was checked. LVS matches 2,178 devices and
+20 ports. The extracted netlist holds 2,450 cap_cmim devices, and the 272 of the ring's 136 dummy
+cells have both plates on vssa and are not among the devices that LVS compares. The planted layout fault
+(a unit of bit 9 wired to bit 8) fails LVS.
 `make kit-rules` measures two of the kit's rules with our own script (layout/kit_rules.py): the
 array holds no N+ active, so the tie reach of LU.b has nothing to measure, and no space beside a
 wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
@@ -215,19 +223,23 @@ wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
 
 ## What was run and what was not
 
-Run, in the CI run named above: every bench that a row uses, at all three corners, the comparator
-offset on 20 seeds, the trim bench on the same 20 seeds at every corner, array_reduction on three
-seeds at every corner, model_linearity on 200 seeds at tt, and the three planted faults (the MSB
-slices' controls swapped against converts_typical, the comparator's input pair at a tenth of its
-width against sinad, and the logic's comparator enable one cycle too long against logic_bench), each
-of which failed its row. signoff left out comparator_noise and topreset, which no row uses; the
-model's block runs take the comparator's .noise and the reset pair's offset themselves. The plots
-come from the same run's folders and from an overdrive sweep of comparator_delay at each corner
+Run, in the CI run named above, at all three corners: convert, dc_trimmed, first_conversion,
+trim_range, comparator_delay and model_dynamic, the comparator offset and the trim bench on the same
+20 seeds, and array_reduction nominal and on three seeds. At tt only: power, model_linearity on
+200 seeds, and array_reduction's two conversions on the extracted array. Once, with no process
+corner: the logic bench and the logic flow. The array's own sign-off ran its bench at all three
+corners, with DRC, LVS and extraction. The three planted faults (the MSB slices' controls swapped
+against converts_typical, the comparator's input pair at a tenth of its width against sinad, and the
+logic's comparator enable one cycle too long against logic_bench) each failed its row.
+
+signoff did not run comparator_noise and topreset, because no row uses them. The model's block runs
+take the comparator's .noise and the reset pair's offset themselves. The plots come from the same
+run's folders and from an overdrive sweep of comparator_delay at each corner
 (`make datasheet-plots`).
 
-Not run: any block other than the array drawn or extracted, a transient noise simulation of the
-converter (the model carries the noise), the second channel and its crosstalk through a shared vcm,
-a bench that holds the memory of the previous code (signoff/pending), and the trim repeat study at
-any corner but tt on seed 1 (doc/trim_procedure.md). `make crossings` last ran on commit 76b643b,
-before this build's trim, model and logic work and the resized sampling gates, and its report is
-doc/crossings.md.
+Not run: any block other than the array drawn or extracted, the kit's density and antenna rules on
+the array, a transient noise simulation of the converter (the model carries the noise), the second
+channel and its crosstalk through a shared vcm, a bench that holds the memory of the previous code
+(signoff/pending), and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md).
+`make crossings` last ran on commit 76b643b, before this build's trim, model and logic work and the
+resized sampling gates, and its report is doc/crossings.md.

@@ -74,15 +74,16 @@ trim_code = 8
 
 ## Checks on the readings
 
-The comparator's input noise is 0.20 to 0.25 mV rms (comparator_noise, schematic, tt and ff at
-1.08 V), and an LSB is 0.81 mV at the comparator, so a reading carries about 0.3 LSB rms of noise at
-the input. At one level the readings take two adjacent codes, sometimes three. Four codes (a spread
-of 3) need two noise samples more than 2 LSB apart, almost 5 sigma of their difference. We estimate
-that noise alone does so in about 3 parts in 10^5 at 16 repeats, and the study below refused none of
-10,000. We therefore allow a spread of 2 codes at one
-input. The mean code at the upper input should sit half a code above the lower one, and the same
-2 codes are allowed either way (from -1.5 to 2.5). A flipped bit 2 or higher in one reading fails the
-first check. A flipped bit 0 or 1 can pass, but it moves o_est by at most 1/16 LSB at 16 repeats.
+The comparator's input noise is 162 to 219 uV rms over the three corners, the .noise estimate that
+model_dynamic takes from the schematic comparator in the CI run of commit 0437df6. An LSB is 0.81 to
+0.82 mV at the comparator, so a reading carries 0.197 to 0.271 LSB rms of noise at the input. At one
+level the readings take two adjacent codes, sometimes three. Four codes (a spread of 3) need two
+noise samples more than 2 LSB apart, above 5 sigma of their difference. We estimated, for 0.3 LSB
+rms, that noise alone does so in about 3 parts in 10^5 at 16 repeats, and the study below refused
+none of 10,000. We therefore allow a spread of 2 codes at one input. The mean code at the upper
+input should sit half a code above the lower one, and the same 2 codes are allowed either way (from
+-1.5 to 2.5). A flipped bit 2 or higher in one reading fails the first check. A flipped bit 0 or 1
+can pass, but it moves o_est by at most 1/16 LSB at 16 repeats.
 
 trim.py exits with 1, prints its reason on stderr and prints nothing on stdout in these cases:
 
@@ -141,13 +142,18 @@ own figure. With a source that settles in 1 ms the part takes about 2 ms.
 
 The trim bench runs this procedure with one reading per input, because transistor runs have no
 noise. In one paused transient per seed it makes 7 conversions: the discarded one, the two inputs at
-trim zero, and four checks 0.25 LSB apart about the centre of code 307 after trim. dc_trimmed makes
-the same three and then its 16 inputs. The trim bench at tt_1p20V_25C (extracted array, every other
-block on its schematic, seeds 1 and 2) gave the figures below, for 334 s of CPU for both seeds.
+trim zero, and four checks 0.25 LSB apart about the centre of code 307 after trim. Sign-off runs it
+on the 20 mismatch seeds of the comparator offset row at each of the three corners (samples = 20 in
+signoff/sar10.toml), on transistors with the extracted array reduced to its ports and every other
+block on its SPICE netlist. dc_trimmed makes the same three conversions once a corner, with no
+mismatch seed, and then its 16 inputs. The CI run of commit 0437df6 gave the figures below.
 
-| seed | codes at the inputs | trim_sign, trim_code | offset_after_lsb | offset_tracking_mv |
-|---|---|---|---|---|
-| 1 | 309, 310 | 0, 6 | -0.25 | 0.78 |
-| 2 | 306, 306 | 1, 1 | 0 | 0.67 |
+| corner | offset at trim zero (LSB) | largest offset after trim (LSB) | seeds at 0.5 LSB | largest offset_tracking (mV) | CPU (minutes) |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | -3.5 to 2.5 | 0.5 | 3 | 0.31 | 27.3 |
+| ss_1p08V_m20C | -3.0 to 3.0 | 0.5 | 3 | 0.27 | 30.5 |
+| ff_1p32V_85C | -4.5 to 3.0 | 0.5 | 1 | 0.38 | 27.2 |
 
-dc_trimmed, the other corners and the remaining 18 seeds were not run with this procedure.
+The 60 runs took 85.0 CPU-minutes, each with its seed's first pass and comparator-alone run. The
+four checks resolve the offset after trim in steps of 0.25 LSB, so a reading of 0.5 LSB stands for a
+remaining offset from 0.375 to 0.625 LSB.
