@@ -1,4 +1,4 @@
-sar10 convert: eight DC inputs at trim code zero, low and high in turn
+sar10 convert: DC inputs at trim code zero, with the weak-range inputs after three different codes
 
 Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + trim_sign trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar10_core
@@ -9,11 +9,22 @@ Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac8 dac7 dac6 dac5 da
 
 .param trim_code=0 trim_sign=0
 
+* one LSB at the comparator, set from the reduced array by tools/reduction_bench.py
+.param comparator_lsb=0
+Vcomparator_lsb comparator_lsb 0 {comparator_lsb}
+
 * inputs
-* The first sample follows reset directly, and each step lands 2 ns after the
-* edge that ends a conversion, so it falls inside the next sampling phase.
-Vin vin_src 0 pwl(0 0.05 1252n 0.05 1253n 0.95 2452n 0.95 2453n 0.30 3652n 0.30 3653n 0.70
-+ 4852n 0.70 4853n 0.15 6052n 0.15 6053n 0.85 7252n 0.85 7253n 0.45 8452n 0.45 8453n 0.55)
+* The first sample follows reset directly, and each step lands 2 ns after the edge that ends a
+* conversion, so it falls inside the next sampling phase. The far-apart levels 0.05, 0.95, 0.30,
+* 0.15 and 0.85 V set the previous codes, and the sampling gates' weak range is met by 0.45, 0.55,
+* 0.62 and 0.70 V, each converted three times after different codes:
+* 0.45 V after 0.95, 0.30, 0.62 V; 0.55 V after 0.05, 0.62, 0.95 V; 0.62 V after 0.15, 0.45,
+* 0.85 V; 0.70 V after 0.45, 0.85, 0.05 V.
+Vin vin_src 0 pwl(0 0.05 1252n 0.05 1253n 0.55 2452n 0.55 2453n 0.95 3652n 0.95 3653n 0.45 4852n
++ 0.45 4853n 0.70 6052n 0.70 6053n 0.15 7252n 0.15 7253n 0.62 8452n 0.62 8453n 0.55 9652n 0.55 9653n
++ 0.85 10852n 0.85 10853n 0.70 12052n 0.70 12053n 0.30 13252n 0.30 13253n 0.45 14452n 0.45 14453n 0.62
++ 15652n 0.62 15653n 0.95 16852n 0.95 16853n 0.55 18052n 0.55 18053n 0.05 19252n 0.05 19253n 0.70
++ 20452n 0.70 20453n 0.85 21652n 0.85 21653n 0.62 22852n 0.62 22853n 0.45)
 
 .control
 * The logic's d_cosim instance would make ngspice cut trtol from 7 to 1 for the whole circuit.
@@ -28,28 +39,28 @@ save v(xcore.t1) v(xcore.t0)
 save v(vref) v(xcore.xreset.gate) v(xcore.xreset.lift) v(xcore.xreset.boot) v(xcore.xreset.well)
 save v(xcore.xreset.keep) v(xcore.xreset.rstb) v(xcore.xreset.late) v(xcore.xreset.hold)
 save v(xcore.xreset.stack) v(xcore.xreset.settle) v(xcore.xreset.mid)
-tran 20n 9750n
+tran 20n 24150n
 
 let level = v(vdda)[0]
 let half = level/2
 let lsb = v(vref_src)[0]/1024
-let inputs = vector(8)
-let inputs[0] = 0.05
-let inputs[1] = 0.95
-let inputs[2] = 0.30
-let inputs[3] = 0.70
-let inputs[4] = 0.15
-let inputs[5] = 0.85
-let inputs[6] = 0.45
-let inputs[7] = 0.55
+compose inputs values 0.05 0.55 0.95 0.45 0.70 0.15 0.62 0.55 0.85 0.70 0.30 0.45 0.62 0.95 0.55 0.05
++ 0.70 0.85 0.62 0.45
+let count = length(inputs)
 let code = (v(data9) gt half)*512 + (v(data8) gt half)*256 + (v(data7) gt half)*128
 + + (v(data6) gt half)*64 + (v(data5) gt half)*32 + (v(data4) gt half)*16
 + + (v(data3) gt half)*8 + (v(data2) gt half)*4 + (v(data1) gt half)*2 + (v(data0) gt half)
 
-* read each result 50 ns after the edge that ends its conversion
+* read each result 50 ns after the edge that ends its conversion, and top minus ref 5 ns before its
+* MSB decision
 let error_max_lsb = 0
+let difference = v(xcore.top) - v(xcore.ref)
+let residues = vector(count)
 let n = 0
-while n < 8
+while n < count
+  let before_msb = 295e-9 + n*1200e-9
+  meas tran residue_now find difference at=$&before_msb
+  let residues[n] = residue_now
   let at_time = 1300e-9 + n*1200e-9
   meas tran code_now find code at=$&at_time
   * the measure interpolates between two time points; a code is a whole number
@@ -67,9 +78,45 @@ while n < 8
   let number = n + 1
   echo "code_$&number = $&code_now"
   echo "ideal_$&number = $&ideal"
+  let residue_mv = residue_now*1e3
+  echo "residue_$&number = $&residue_mv"
   let n = n + 1
 end
 echo "error_max_lsb = $&error_max_lsb"
+
+* memory of the sampling network
+* Each weak-range input's spread of top minus ref over its three conversions, in LSB at the
+* comparator. top minus ref, not top alone, so an error of the vcm line that both sample cancels.
+let lsb_comparator = @vcomparator_lsb[dc]
+if lsb_comparator <= 0
+  echo "comparator_lsb was not set"
+  let memory_failed = comparator_lsb_not_set
+end
+compose first values 3 1 6 4
+compose second values 11 7 12 9
+compose third values 19 14 18 16
+let spreads = vector(4)
+let k = 0
+while k < 4
+  let index_one = first[k]
+  let index_two = second[k]
+  let index_three = third[k]
+  let one = residues[index_one]
+  let two = residues[index_two]
+  let three = residues[index_three]
+  let spreads[k] = (max(max(one, two), three) - min(min(one, two), three))/lsb_comparator
+  let k = k + 1
+end
+let memory_0p45_lsb = spreads[0]
+let memory_0p55_lsb = spreads[1]
+let memory_0p62_lsb = spreads[2]
+let memory_0p70_lsb = spreads[3]
+let memory_lsb = vecmax(spreads)
+echo "memory_0p45_lsb = $&memory_0p45_lsb"
+echo "memory_0p55_lsb = $&memory_0p55_lsb"
+echo "memory_0p62_lsb = $&memory_0p62_lsb"
+echo "memory_0p70_lsb = $&memory_0p70_lsb"
+echo "memory_lsb = $&memory_lsb"
 
 * excursions from the first sampling instant on
 meas tran first_sample when v(top_rst)=$&half fall=1
@@ -97,7 +144,7 @@ echo "bottom_plate_headroom_v = $&bottom_plate_headroom_v"
 let vcm_error_lsb = 0
 let vcm_edge_lsb = 0
 let n = 1
-while n <= 8
+while n <= count
   meas tran release_edge when v(top_rst)=$&half fall=$&n
   let before_edge = release_edge - 1n
   meas tran vcm_pin find v(vcm) at=$&before_edge

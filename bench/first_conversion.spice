@@ -9,9 +9,15 @@ Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac8 dac7 dac6 dac5 da
 
 .param trim_code=0 trim_sign=0
 
+* one LSB at the comparator, set from the reduced array by tools/reduction_bench.py
+.param comparator_lsb=0
+Vcomparator_lsb comparator_lsb 0 {comparator_lsb}
+
 * input
-* 0.8999 V is half an LSB from both transitions of its ideal code 921.
-Vin vin_src 0 pwl(0 0 300n 0.8999)
+* 0.585449 V is half an LSB from both transitions of its ideal code 599, in the range where the
+* sampling gates are weakest. It is converted twice, so the second conversion shows what the first
+* should have sampled.
+Vin vin_src 0 pwl(0 0 300n 0.585449)
 
 .control
 * trtol as in bench/convert.spice
@@ -34,7 +40,7 @@ alter @vrst[pwl] = [ 0 0 1919.5n 0 1920.5n $&level ]
 
 save v(vref_src) v(vdda) v(vcm) v(rst_n) v(top_rst) v(valid) v(xcore.top) v(xcore.ref) v(xcore.xreset.gate)
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 20n 3250n
+tran 20n 4450n
 
 let half = level/2
 let lsb = vref_level/1024
@@ -80,11 +86,32 @@ if valid_first < half
   echo "valid is low where the first result is due"
   let result_failed = no_result_due
 end
-let ideal = floor(0.8999/lsb)
+let ideal = floor(0.585449/lsb)
 let error_lsb = abs(code_first - ideal)
 echo "code_first = $&code_first"
 echo "ideal = $&ideal"
 echo "error_lsb = $&error_lsb"
+
+* top minus ref 5 ns before the MSB decision, first conversion against the second
+let lsb_comparator = @vcomparator_lsb[dc]
+if lsb_comparator <= 0
+  echo "comparator_lsb was not set"
+  let residue_failed = comparator_lsb_not_set
+end
+let first_msb = first_sample + 45n
+let second_msb = first_sample + 1245n
+meas tran first_residue find difference at=$&first_msb
+meas tran second_residue find difference at=$&second_msb
+let first_residue_mv = first_residue*1e3
+let second_residue_mv = second_residue*1e3
+let first_residue_lsb = abs(first_residue - second_residue)/lsb_comparator
+echo "first_residue_mv = $&first_residue_mv"
+echo "second_residue_mv = $&second_residue_mv"
+echo "first_residue_lsb = $&first_residue_lsb"
+let second_time = first_sample + 2250n
+meas tran code_second find code at=$&second_time
+let code_second = floor(code_second + 0.5)
+echo "code_second = $&code_second"
 .endc
 
 .end

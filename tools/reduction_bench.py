@@ -28,9 +28,20 @@ CHECK_CODES = (307, 716)
 TYPICAL = "tt_1p20V_25C"
 
 
+def comparator_lsb(setup):
+    """One LSB at the comparator in volts: the array's share of the top plate's capacitance."""
+    ports, matrix = array_reduction.nominal_port_matrix(setup)
+    top = ports.index("top")
+    array = -sum(matrix[top, ports.index(plate)] for plate in [f"b{bit}" for bit in range(10)] + ["bd"])
+    return array / matrix[top, top] * setup["vref"] / CODES
+
+
 def run_deck(setup, path):
-    """A bench deck on the reduced array, its ngspice output printed for signoff to read."""
-    deck = simulation.bench_deck(setup, path)
+    """A bench deck on the reduced array, its ngspice output printed for signoff to read.
+
+    A deck with a .param comparator_lsb line gets the LSB at the comparator of this corner.
+    """
+    deck = simulation.bench_deck(setup, path, {"comparator_lsb": f".param comparator_lsb={comparator_lsb(setup):.6g}"})
     name = Path(path).stem
     deck, reduced = array_reduction.reduced_deck(setup, deck, CONVERTER_ARRAY, name)
     return simulation.run_ngspice(reduced, name, deck)
@@ -133,10 +144,7 @@ def conversion_figures(setup):
     indices = range(len(CHECK_CODES))
     codes_extracted = trim_bench.parse_results(extracted, indices)
     codes_reduced = trim_bench.parse_results(reduced_output, indices)
-    ports, matrix = array_reduction.nominal_port_matrix(setup)
-    top = ports.index("top")
-    array = -sum(matrix[top, ports.index(plate)] for plate in [f"b{bit}" for bit in range(10)] + ["bd"])
-    lsb_at_comparator = array / matrix[top, top] * setup["vref"] / CODES
+    lsb_at_comparator = comparator_lsb(setup)
 
     figures = {"code_difference": max(abs(a - b) for a, b in zip(codes_extracted, codes_reduced))}
     for index, code in enumerate(CHECK_CODES):

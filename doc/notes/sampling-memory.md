@@ -49,3 +49,22 @@ source's 2 kohm charges C(ref) as well as the array through the two reset switch
 its share of the loop. The readings also scatter by about 0.1 mV between conversions that should
 agree, near the solver's own tolerance on these nodes. A bench that holds the memory within 0.1 LSB,
 and a sampling loop that meets it, are not built yet (signoff/pending, history).
+
+## The history figure on that circuit
+
+convert now makes twenty conversions in one transient. Besides its eight far-apart inputs it converts
+0.45, 0.55, 0.62 and 0.70 V, where the sampling gates are weakest, three times each after different
+codes, and prints memory_lsb: the largest spread of one input's top minus ref, 5 ns before its MSB
+decision, in LSB at the comparator. The project row history holds it within 0.1 LSB. On the circuit
+of commit 6dc0f76 (`signoff sim signoff/sar10.toml convert --corner NAME`, reduced extracted array)
+it failed at every corner:
+
+| corner | 0.45 V | 0.55 V | 0.62 V | 0.70 V | memory_lsb | vcm_error_lsb | error_max_lsb | cpu_seconds |
+|---|---|---|---|---|---|---|---|---|
+| ss_1p08V_m20C | 0.136 | 0.402 | 0.145 | 0.202 | 0.402 | 0.161 | 1 | 242.5 |
+| tt_1p20V_25C | 0.110 | 0.151 | 0.120 | 0.195 | 0.195 | 0.019 | 1 | 219.1 |
+| ff_1p32V_85C | 0.118 | 0.187 | 0.141 | 0.219 | 0.219 | 0.011 | 1 | 211.1 |
+
+The vcm_error row, read now over twenty sampling instants, rose from 0.114 to 0.161 LSB at ss. The
+same deck with 0.55 V held for all twenty conversions gave residues within 1 uV of each other after
+the first, so the spread is the previous code's doing, not drift or solver noise.
