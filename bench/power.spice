@@ -18,6 +18,21 @@ Vin vin_src 0 0.4995
 * (doc/notes/whole-converter-run-time.md).
 set xtrtol=7
 save v(vdda) v(vref_src) v(vcm_src) i(vdda) i(vvref) i(vvcm)
+* each slice's reference and ground switches (and the series switches of bits 8 to 0): drain
+* current (PSP's ids, a magnitude) and the nodes on either side, which give its direction
+save @n.xcore.xb0.xsp.nsg13_lv_pmos[ids] @n.xcore.xb0.xsn.nsg13_lv_nmos[ids] @n.xcore.xb1.xsp.nsg13_lv_pmos[ids] @n.xcore.xb1.xsn.nsg13_lv_nmos[ids] @n.xcore.xb2.xsp.nsg13_lv_pmos[ids] @n.xcore.xb2.xsn.nsg13_lv_nmos[ids]
+save @n.xcore.xb3.xsp.nsg13_lv_pmos[ids] @n.xcore.xb3.xsn.nsg13_lv_nmos[ids] @n.xcore.xb4.xsp.nsg13_lv_pmos[ids] @n.xcore.xb4.xsn.nsg13_lv_nmos[ids] @n.xcore.xb5.xsp.nsg13_lv_pmos[ids] @n.xcore.xb5.xsn.nsg13_lv_nmos[ids]
+save @n.xcore.xb6.xsp.nsg13_lv_pmos[ids] @n.xcore.xb6.xsn.nsg13_lv_nmos[ids] @n.xcore.xb7.xsp.nsg13_lv_pmos[ids] @n.xcore.xb7.xsn.nsg13_lv_nmos[ids] @n.xcore.xb8.xsp.nsg13_lv_pmos[ids] @n.xcore.xb8.xsn.nsg13_lv_nmos[ids]
+save @n.xcore.xb9.xsp.nsg13_lv_pmos[ids] @n.xcore.xb9.xsn.nsg13_lv_nmos[ids] @n.xcore.xtrim0.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim0.xsn.nsg13_lv_nmos[ids] @n.xcore.xtrim1.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim1.xsn.nsg13_lv_nmos[ids]
+save @n.xcore.xtrim2.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim2.xsn.nsg13_lv_nmos[ids] @n.xcore.xtrim3.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim3.xsn.nsg13_lv_nmos[ids] @n.xcore.xtrim4.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim4.xsn.nsg13_lv_nmos[ids]
+save @n.xcore.xtrim5.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim5.xsn.nsg13_lv_nmos[ids] @n.xcore.xtrim6.xsp.nsg13_lv_pmos[ids] @n.xcore.xtrim6.xsn.nsg13_lv_nmos[ids]
+save @n.xcore.xb0.xsq.nsg13_lv_pmos[ids] @n.xcore.xb0.xsr.nsg13_lv_nmos[ids] @n.xcore.xb1.xsq.nsg13_lv_pmos[ids] @n.xcore.xb1.xsr.nsg13_lv_nmos[ids] @n.xcore.xb2.xsq.nsg13_lv_pmos[ids] @n.xcore.xb2.xsr.nsg13_lv_nmos[ids]
+save @n.xcore.xb3.xsq.nsg13_lv_pmos[ids] @n.xcore.xb3.xsr.nsg13_lv_nmos[ids] @n.xcore.xb4.xsq.nsg13_lv_pmos[ids] @n.xcore.xb4.xsr.nsg13_lv_nmos[ids] @n.xcore.xb5.xsq.nsg13_lv_pmos[ids] @n.xcore.xb5.xsr.nsg13_lv_nmos[ids]
+save @n.xcore.xb6.xsq.nsg13_lv_pmos[ids] @n.xcore.xb6.xsr.nsg13_lv_nmos[ids] @n.xcore.xb7.xsq.nsg13_lv_pmos[ids] @n.xcore.xb7.xsr.nsg13_lv_nmos[ids] @n.xcore.xb8.xsq.nsg13_lv_pmos[ids] @n.xcore.xb8.xsr.nsg13_lv_nmos[ids]
+save v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(xcore.b6) v(xcore.b7) v(xcore.b8) v(xcore.b9) v(vref)
+save v(xcore.xb0.psw) v(xcore.xb0.nsw) v(xcore.xb1.psw) v(xcore.xb1.nsw) v(xcore.xb2.psw) v(xcore.xb2.nsw) v(xcore.xb3.psw) v(xcore.xb3.nsw) v(xcore.xb4.psw) v(xcore.xb4.nsw)
+save v(xcore.xb5.psw) v(xcore.xb5.nsw) v(xcore.xb6.psw) v(xcore.xb6.nsw) v(xcore.xb7.psw) v(xcore.xb7.nsw) v(xcore.xb8.psw) v(xcore.xb8.nsw)
+save v(xcore.t0) v(xcore.t1) v(xcore.t2) v(xcore.t3) v(xcore.t4) v(xcore.t5) v(xcore.t6)
 tran 20n 4900n
 
 * three whole conversions, 1250 ns to 4850 ns
@@ -43,6 +58,86 @@ echo "vdda_uw = $&vdda_uw"
 echo "vref_uw = $&vref_uw"
 echo "vcm_uw = $&vcm_uw"
 echo "total_uw = $&total_uw"
+
+* charge that vref gives one conversion, and its largest current
+let vref_charge_pc = -charge_vref/3*1e12
+echo "vref_charge_pc = $&vref_charge_pc"
+meas tran vref_low min i(vvref) from=1250n to=4850n
+let vref_peak_ma = -vref_low*1e3
+echo "vref_peak_ma = $&vref_peak_ma"
+* Overlap of each slice's reference and ground switches: current that enters the plate from vref
+* while current leaves it to ground. The smallest of the currents along the path at each instant
+* (for bits 8 to 0 the series switches too, each taken only in the direction from vref to ground)
+* bounds what passes from vref to ground, so its integral over the three conversions bounds the
+* slice's shoot-through charge; off-state leakage counts in it too. A plate pushed below ground
+* takes current from ground through its NMOS switch as well, the other way, and is not counted.
+* Summed over the slices per conversion, the largest slice, and the largest current at any instant.
+let overlap_fc = 0
+let overlap_slice_fc = 0
+let overlap_peak = 0
+set overlap_slice = none
+* the MSB slice, its switches straight to vref and ground
+foreach slice xb9
+  let i_p = @n.xcore.xb9.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.b9))
+  let i_n = @n.xcore.xb9.xsn.nsg13_lv_nmos[ids]*(v(xcore.b9) gt 0)
+  let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
+  meas tran slice_charge integ both from=1250n to=4850n
+  meas tran slice_peak max both from=1250n to=4850n
+  if slice_peak > overlap_peak
+    let overlap_peak = slice_peak
+  end
+  let slice_fc = slice_charge/3*1e15
+  let overlap_fc = overlap_fc + slice_fc
+  if slice_fc > overlap_slice_fc
+    let overlap_slice_fc = slice_fc
+    set overlap_slice = $slice
+  end
+end
+* bits 8 to 0, each through its series switches
+foreach k 8 7 6 5 4 3 2 1 0
+  set slice = xb{$k}
+  let i_p = @n.xcore.xb{$k}.xsp.nsg13_lv_pmos[ids]*(v(xcore.xb{$k}.psw) gt v(xcore.b{$k}))
+  let i_n = @n.xcore.xb{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.b{$k}) gt v(xcore.xb{$k}.nsw))
+  let i_q = @n.xcore.xb{$k}.xsq.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.xb{$k}.psw))
+  let i_r = @n.xcore.xb{$k}.xsr.nsg13_lv_nmos[ids]*(v(xcore.xb{$k}.nsw) gt 0)
+  let i_p = (i_p lt i_q)*i_p + (i_p ge i_q)*i_q
+  let i_n = (i_n lt i_r)*i_n + (i_n ge i_r)*i_r
+  let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
+  meas tran slice_charge integ both from=1250n to=4850n
+  meas tran slice_peak max both from=1250n to=4850n
+  if slice_peak > overlap_peak
+    let overlap_peak = slice_peak
+  end
+  let slice_fc = slice_charge/3*1e15
+  let overlap_fc = overlap_fc + slice_fc
+  if slice_fc > overlap_slice_fc
+    let overlap_slice_fc = slice_fc
+    set overlap_slice = $slice
+  end
+end
+* trim slices, straight to vref and ground
+foreach k 6 5 4 3 2 1 0
+  set slice = xtrim{$k}
+  let i_p = @n.xcore.xtrim{$k}.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.t{$k}))
+  let i_n = @n.xcore.xtrim{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.t{$k}) gt 0)
+  let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
+  meas tran slice_charge integ both from=1250n to=4850n
+  meas tran slice_peak max both from=1250n to=4850n
+  if slice_peak > overlap_peak
+    let overlap_peak = slice_peak
+  end
+  let slice_fc = slice_charge/3*1e15
+  let overlap_fc = overlap_fc + slice_fc
+  if slice_fc > overlap_slice_fc
+    let overlap_slice_fc = slice_fc
+    set overlap_slice = $slice
+  end
+end
+echo "overlap_fc = $&overlap_fc"
+echo "overlap_slice_fc = $&overlap_slice_fc"
+let overlap_peak_ua = overlap_peak*1e6
+echo "overlap_peak_ua = $&overlap_peak_ua"
+echo "slice with the most overlap: $overlap_slice"
 .endc
 
 .end

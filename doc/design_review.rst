@@ -234,7 +234,9 @@ a binding row would fail, medium where a row could pass without holding, and low
        3.4 pC from vref against 0.6 to 1.2 pC of useful charge, and vref takes 7.34 uW at tt.
      - medium
      - Break-before-make in every slice, and the charge that vref gives a conversion printed.
-     - not built yet: listed in signoff/pending. power prints vref_uw at tt meanwhile
+     - power prints vref_charge_pc, vref_peak_ma and the overlap charge (0.5 fC a conversion at tt): the
+       excess is the array's parasitic load, not overlap; break-before-make still listed in
+       signoff/pending (doc/notes/reference-switch-overlap.md)
    * - R26
      - rshunt at 5e11 ohm on the 1,088 cmim inner nodes beside the top plate acts as about 4.6e8 ohm
        from the top plate and moved the residues by up to 0.47 LSB by bit 0.
