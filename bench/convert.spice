@@ -118,6 +118,29 @@ echo "memory_0p62_lsb = $&memory_0p62_lsb"
 echo "memory_0p70_lsb = $&memory_0p70_lsb"
 echo "memory_lsb = $&memory_lsb"
 
+* comparator kick at the bit 0 decision
+* The comparator's common-mode kick reaches the top plate through the array and its switches, and
+* ref through C(ref). PMOS switches to vref are slower than NMOS ones to ground, so top minus ref
+* moves further when more plates sit on vref. The move 2 ns into the last evaluation, against 1 ns
+* before it, is printed for 0.05 V and 0.95 V, and its spread over the conversions in LSB
+* at the comparator. The model holds no such term (doc/notes/model-real-number.md).
+let kicks = vector(count)
+let n = 0
+while n < count
+  let before_kick = 1199e-9 + n*1200e-9
+  let after_kick = 1202e-9 + n*1200e-9
+  meas tran difference_before find difference at=$&before_kick
+  meas tran difference_after find difference at=$&after_kick
+  let kicks[n] = difference_after - difference_before
+  let n = n + 1
+end
+let kick_low_code_mv = kicks[0]*1e3
+let kick_high_code_mv = kicks[2]*1e3
+let comparator_kick_lsb = (vecmax(kicks) - vecmin(kicks))/lsb_comparator
+echo "kick_low_code_mv = $&kick_low_code_mv"
+echo "kick_high_code_mv = $&kick_high_code_mv"
+echo "comparator_kick_lsb = $&comparator_kick_lsb"
+
 * excursions from the first sampling instant on
 meas tran first_sample when v(top_rst)=$&half fall=1
 meas tran top_min min v(xcore.top) from=$&first_sample

@@ -7,7 +7,9 @@ Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac8 dac7 dac6 dac5 da
 .include fixture.spice
 .include ctrl_xspice.spice
 
-.param trim_code=0 trim_sign=0
+* the largest trim code with sign low, so every trim plate steps from ground to vref as sampling ends
+* and back as it starts, and its slice switches in each conversion
+.param trim_code=127 trim_sign=0
 
 * input near mid-scale, so the trial sequence switches every bit
 Vin vin_src 0 0.4995
@@ -73,6 +75,11 @@ echo "vref_peak_ma = $&vref_peak_ma"
 * takes current from ground through its NMOS switch as well, the other way, and is not counted.
 * Summed over the slices per conversion, the largest slice, and the largest current at any instant.
 let overlap_fc = 0
+* Off-state leakage through a slice reaches 13 nA at ff, 85 C, evenly over the conversion. Current
+* above 0.1 uA only flows while both switches of a slice conduct at an edge, so the sum above that
+* threshold is the overlap proper.
+let edge_threshold = 1e-7
+let overlap_edges_fc = 0
 let overlap_slice_fc = 0
 let overlap_peak = 0
 set overlap_slice = none
@@ -82,6 +89,9 @@ foreach slice xb9
   let i_n = @n.xcore.xb9.xsn.nsg13_lv_nmos[ids]*(v(xcore.b9) gt 0)
   let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
   meas tran slice_charge integ both from=1250n to=4850n
+  let edge = both*(both gt edge_threshold)
+  meas tran slice_edge_charge integ edge from=1250n to=4850n
+  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
   meas tran slice_peak max both from=1250n to=4850n
   if slice_peak > overlap_peak
     let overlap_peak = slice_peak
@@ -96,14 +106,17 @@ end
 * bits 8 to 0, each through its series switches
 foreach k 8 7 6 5 4 3 2 1 0
   set slice = xb{$k}
-  let i_p = @n.xcore.xb{$k}.xsp.nsg13_lv_pmos[ids]*(v(xcore.xb{$k}.psw) gt v(xcore.b{$k}))
-  let i_n = @n.xcore.xb{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.b{$k}) gt v(xcore.xb{$k}.nsw))
-  let i_q = @n.xcore.xb{$k}.xsq.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.xb{$k}.psw))
-  let i_r = @n.xcore.xb{$k}.xsr.nsg13_lv_nmos[ids]*(v(xcore.xb{$k}.nsw) gt 0)
+  let i_p = @n.xcore.xb{$k}.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.xb{$k}.psw))
+  let i_n = @n.xcore.xb{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.xb{$k}.nsw) gt 0)
+  let i_q = @n.xcore.xb{$k}.xsq.nsg13_lv_pmos[ids]*(v(xcore.xb{$k}.psw) gt v(xcore.b{$k}))
+  let i_r = @n.xcore.xb{$k}.xsr.nsg13_lv_nmos[ids]*(v(xcore.b{$k}) gt v(xcore.xb{$k}.nsw))
   let i_p = (i_p lt i_q)*i_p + (i_p ge i_q)*i_q
   let i_n = (i_n lt i_r)*i_n + (i_n ge i_r)*i_r
   let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
   meas tran slice_charge integ both from=1250n to=4850n
+  let edge = both*(both gt edge_threshold)
+  meas tran slice_edge_charge integ edge from=1250n to=4850n
+  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
   meas tran slice_peak max both from=1250n to=4850n
   if slice_peak > overlap_peak
     let overlap_peak = slice_peak
@@ -122,6 +135,9 @@ foreach k 6 5 4 3 2 1 0
   let i_n = @n.xcore.xtrim{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.t{$k}) gt 0)
   let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
   meas tran slice_charge integ both from=1250n to=4850n
+  let edge = both*(both gt edge_threshold)
+  meas tran slice_edge_charge integ edge from=1250n to=4850n
+  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
   meas tran slice_peak max both from=1250n to=4850n
   if slice_peak > overlap_peak
     let overlap_peak = slice_peak
@@ -134,6 +150,7 @@ foreach k 6 5 4 3 2 1 0
   end
 end
 echo "overlap_fc = $&overlap_fc"
+echo "overlap_edges_fc = $&overlap_edges_fc"
 echo "overlap_slice_fc = $&overlap_slice_fc"
 let overlap_peak_ua = overlap_peak*1e6
 echo "overlap_peak_ua = $&overlap_peak_ua"

@@ -5,8 +5,9 @@ The plan was reviewed before the first transistor build by reviewers who had no 
 table keeps each finding, its fix and the bench or test that covers it. R1 to R9 come from the first
 review, C1 to C3 from a second reading of the plan and the specification, R10 to R17 from the review
 of the first transistor build, R18 to R22 from the review of the plan for the drawn array, the
-model and the trim procedure, R23 to R32 from the review of the converter as built, and R33 to R36
-from the review of the plan for the reduced array and the sampling repair. Severity is high where
+model and the trim procedure, R23 to R32 from the review of the converter as built, R33 to R36
+from the review of the plan for the reduced array and the sampling repair, and R37 and R38 from the
+runs of that repair. Severity is high where
 a binding row would fail, medium where a row could pass without holding, and low otherwise.
 
 .. list-table::
@@ -222,24 +223,28 @@ a binding row would fail, medium where a row could pass without holding, and low
      - high
      - No plate tied to a shared rail while it samples, and each gate sized at ss at its worst input
        level against its extracted load.
-     - partly built: the gates are sized on the extracted loads and each slice reaches vref and
-       ground through a series switch of its own (doc/notes/sampling-memory.md); the history bench
-       and its memory_lsb row stand in signoff/pending
+     - convert (memory_lsb, row history) at every corner: 0.058 LSB at ss. Each slice reaches vref
+       and ground through a series switch of its own on the plate side, and the gates are twice as
+       wide as the first resize (R37, doc/notes/sampling-memory.md)
    * - R24
      - No bench could show R23. convert alternates far inputs, first_conversion converts 0.8999 V,
        and the trim discards the first conversion.
      - high
      - A bench converts weak-range inputs after different previous codes, and first_conversion gains
        a weak-range input.
-     - not built yet: listed in signoff/pending with R23
+     - convert converts 0.45, 0.55, 0.62 and 0.70 V three times each after different codes among its
+       twenty conversions (row history); first_conversion converts 0.585 V twice (row
+       first_conversion_residue)
    * - R25
      - Bits 8 to 0 switch without break-before-make, so each bit 8 or bit 7 edge at ss draws 2.4 to
        3.4 pC from vref against 0.6 to 1.2 pC of useful charge, and vref takes 7.34 uW at tt.
      - medium
      - Break-before-make in every slice, and the charge that vref gives a conversion printed.
-     - power prints vref_charge_pc, vref_peak_ma and the overlap charge (0.5 fC a conversion at tt): the
-       excess is the array's parasitic load, not overlap; break-before-make still listed in
-       signoff/pending (doc/notes/reference-switch-overlap.md)
+     - power at trim code 127 prints vref_charge_pc, vref_peak_ma and the charge that passes from vref
+       to ground through a slice, with row vref_overlap on the part that flows at the edges at every
+       corner. The excess charge is the array's parasitic load, not overlap, and a break-before-make
+       loop in each slice cost 9 to 13% CPU for no change in vref charge, so the skewed single gate
+       drive stays (doc/notes/reference-switch-overlap.md)
    * - R26
      - rshunt at 5e11 ohm on the 1,088 cmim inner nodes beside the top plate acts as about 4.6e8 ohm
        from the top plate and moved the residues by up to 0.47 LSB by bit 0.
@@ -249,7 +254,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - array_reduction: port matrix against .ac at every corner and on three seeds, and the residue
        difference at each decision printed at tt
    * - R27
-     - All of .ci/run took 292 CPU-minutes, about 146 minutes on 2 cores.
+     - All of .ci/run took 292 CPU-minutes in the CI run of b6db499 (264 in a repeat of the sign-off
+       at e12620d), about 146 minutes on 2 cores.
      - high
      - The extracted array reduced exactly to its ports (tools/array_reduction.py), under mismatch
        with each seed's own cmim draws, and the array placed last in sar10_core so that no transistor
@@ -265,7 +271,7 @@ a binding row would fail, medium where a row could pass without holding, and low
      - Rows 4 and 5 come from a model with no memory between conversions, which cannot show R23.
      - medium
      - The history bench's figure supports the model's assumption, and the model note states it.
-     - not built yet: listed in signoff/pending with R23
+     - doc/notes/model-real-number.md, with convert's memory_lsb (row history)
    * - R30
      - The datasheet's SFDR of 78 dB is a noise bin of a 1,024-point record, not a harmonic.
      - low
@@ -277,7 +283,9 @@ a binding row would fail, medium where a row could pass without holding, and low
        972), a gain-like error of about 0.35 LSB that the trim at code 306 does not remove.
      - low
      - Print it, state it in the model note, and weigh it when the comparator is drawn.
-     - not built yet: listed in signoff/pending
+     - convert prints the kick at the bit 0 decision for 0.05 and 0.95 V and its spread
+       (comparator_kick_lsb) at every corner, and doc/notes/model-real-number.md states it. No row
+       holds it.
    * - R32
      - The locked array row gave no reason for a bench with no supply, so signoff refused it.
      - low
@@ -302,12 +310,28 @@ a binding row would fail, medium where a row could pass without holding, and low
        wcs, so the gates get about 1.7 kohm, and per-bit loads left out coupling to the other plates.
      - high
      - Budgets from the drawn array at cap wcs, per-bit loads re-extracted with their coupling.
-     - the gates' widths in spice/sar10_core.spice, from each plate's load in the reduced port
-       matrix at cap wcs; the loop itself is listed in signoff/pending with R23
+     - the gates' widths in spice/sar10_core.spice, for about 7.5 ns on each plate's load in the
+       reduced port matrix at cap wcs, so the loop stays near 20 ns with the sources; convert
+       (rows vcm_error and history) at every corner
    * - R36
      - Nothing could show that the first conversion after reset reads right. first_conversion prints
        a code held to 2 LSB, but the discard exists for an error of at least 0.125 LSB.
      - high
      - first_conversion prints the first conversion's top minus ref before the MSB decision against a
        later conversion of the same input, held within 0.1 LSB, before the discard goes.
-     - not built yet: listed in signoff/pending
+     - first_conversion (row first_conversion_residue) at every corner, 0.015 LSB at worst; the trim
+       makes 6 conversions a seed with no discard
+   * - R37
+     - The history bench showed a memory of 0.20 LSB at tt and ff, where the loop settles well. The
+       logic applies the MSB trial at the release, and the gate charge of the bit 8 to 0 switches that
+       turn over then landed on plates that the reset switch was still letting go of.
+     - high
+     - The series switch gated by the driver's rail line sits on the plate, and the switch that
+       follows dac behind it, so no edge of dac reaches a plate while it samples.
+     - convert (row history) at every corner; doc/notes/sampling-memory.md
+   * - R38
+     - An overlap figure that integrates every current from vref to ground counts off-state leakage
+       as well, 35 fC a conversion at ff, 85 C, so it cannot tell an overlap from a warm die.
+     - low
+     - The row counts only the current above 0.1 uA, which flows only while both switches conduct.
+     - power (overlap_fc and overlap_edges_fc, row vref_overlap) at every corner

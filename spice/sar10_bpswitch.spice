@@ -17,15 +17,15 @@ XDP bot tgn bot vdd sg13_lv_pmos w={wtg/2} l=0.13u ng={ngtg}
 XIN dacb dac vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; 16u and 8u of switch gate within 0.1 ns
 XIP dacb dac vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* reference and ground switches, each in series with a switch of its own that is open while sampling
+* reference and ground switches, each behind a series switch on the plate side
 * The series switches follow the driver's rail lines, so the plate reaches vref or ground only once
-* every transmission gate is open, and ground after the MSB plate has reached vref. While sampling a
-* plate sees only its own small series node, never a line that the other slices share, so its
-* sampled charge does not depend on the last code. Twice the width keeps the path within 1.5 times
-* the switch alone.
-XSP bot dacb psw vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-XSQ psw railb vref vdd sg13_lv_pmos w={2*wp} l=0.13u ng=1
-XSN bot dacb nsw vss sg13_lv_nmos w={wn} l=0.13u ng=1
-XSR nsw rail vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1
+* every transmission gate is open, and ground after the MSB plate has reached vref. The switches
+* behind them follow dac, which takes the MSB trial at the sampling instant itself. Their gate
+* charge therefore lands on the inner nodes psw and nsw, not on a plate that is still being sampled.
+* Twice the width keeps the path within 1.5 times the switch alone.
+XSQ bot railb psw vdd sg13_lv_pmos w={2*wp} l=0.13u ng=1
+XSP psw dacb vref vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XSR bot rail nsw vss sg13_lv_nmos w={2*wn} l=0.13u ng=1
+XSN nsw dacb vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 
 .ends sar10_bpswitch

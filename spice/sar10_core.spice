@@ -16,28 +16,32 @@ Xreset top ref vcm vref top_rst vdda vssa sar10_topreset
 Xdriver smp trim_sign tgn tgp conv convb phase railb rail vdda vssa sar10_smpdriver
 
 * bottom-plate slices
-* Transmission gates: each gives its plate a time constant within 20 ns at ss, 1.08 V, -20 C,
-* at 0.55 V where the gate is weakest, on the plate's whole load in the reduced extracted array
-* at cap wcs (to the top plate, the other plates, the dummy ring and substrate) and 20 fF of wire.
-* A 3 um gate is 25 kohm there and a 0.3 um gate 670 kohm (doc/notes/sampling-memory.md).
+* Transmission gates: the sampling loop runs from the input source through the gates, the array and
+* the reset switch to the vcm source. The sources and the reset switch take about 12.6 ns of the
+* plan's 20 ns at ss, 1.08 V, -20 C with the array at cap wcs, so each gate gives its plate a time
+* constant near 7.5 ns on the plate's whole load in the reduced extracted array (to the top plate,
+* the other plates, the dummy ring and substrate) and 20 fF of wire. Resistances are at 0.55 V, where
+* the gate is weakest, from a DC sweep at that corner. A single finger is stronger per um than
+* narrow ones (6 um: 9.1 kohm as one finger, 12.8 kohm as two), so the small gates keep one.
+*
 * Reference and ground switches: the comparator's common-mode kick at each evaluation
 * flows through the array into the bottom plates, and a slow bottom plate lets the top
 * plate move further than ref. Each switch is sized so that its bottom plate (bit and
 * wire) has a time constant near 0.1 ns at tt, well inside the 2 ns the comparator
 * integrates: NMOS 0.7 kohm um, PMOS from vref 2.7 kohm um (doc/notes/comparator-kick-offset.md).
-XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_msbswitch ; 3.75 pF, 4.1 kohm, 15 ns
-XB8 b8 vin vref railb rail tgn tgp dac8 vdda vssa sar10_bpswitch wtg=12u ngtg=3 wp=16u wn=8u ; 2.61 pF, 5.4 kohm, 14 ns
-XB7 b7 vin vref railb rail tgn tgp dac7 vdda vssa sar10_bpswitch wtg=8u ngtg=2 wp=8u wn=4u ; 1.85 pF, 8.1 kohm, 15 ns
-XB6 b6 vin vref railb rail tgn tgp dac6 vdda vssa sar10_bpswitch wtg=6u ngtg=2 wp=4u wn=2u ; 1.31 pF, 12 kohm, 16 ns
-XB5 b5 vin vref railb rail tgn tgp dac5 vdda vssa sar10_bpswitch wtg=4u ngtg=1 wp=2u wn=1u ; 0.96 pF, 16 kohm, 15 ns
-XB4 b4 vin vref railb rail tgn tgp dac4 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=1.2u wn=0.6u ; 0.55 pF, 25 kohm, 14 ns
-XB3 b3 vin vref railb rail tgn tgp dac3 vdda vssa sar10_bpswitch wtg=1.5u ngtg=1 wp=0.6u wn=0.3u ; 0.23 pF, 66 kohm, 15 ns
-XB2 b2 vin vref railb rail tgn tgp dac2 vdda vssa sar10_bpswitch wtg=1.2u ngtg=1 wp=0.3u wn=0.3u ; 0.17 pF, 90 kohm, 15 ns
-XB1 b1 vin vref railb rail tgn tgp dac1 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=0.3u wn=0.3u ; 0.11 pF, 158 kohm, 18 ns
-XB0 b0 vin vref railb rail tgn tgp dac0 vdda vssa sar10_bpswitch wtg=0.8u ngtg=1 wp=0.3u wn=0.3u ; 0.09 pF, 158 kohm, 15 ns
+XB9 b9 vin vref tgn tgp conv convb dac9 vdda vssa sar10_msbswitch ; 3.75 pF, 2.1 kohm, 7.9 ns
+XB8 b8 vin vref railb rail tgn tgp dac8 vdda vssa sar10_bpswitch wtg=24u ngtg=6 wp=16u wn=8u ; 2.61 pF, 2.8 kohm, 7.3 ns
+XB7 b7 vin vref railb rail tgn tgp dac7 vdda vssa sar10_bpswitch wtg=16u ngtg=4 wp=8u wn=4u ; 1.85 pF, 4.2 kohm, 7.8 ns
+XB6 b6 vin vref railb rail tgn tgp dac6 vdda vssa sar10_bpswitch wtg=12u ngtg=3 wp=4u wn=2u ; 1.31 pF, 5.6 kohm, 7.4 ns
+XB5 b5 vin vref railb rail tgn tgp dac5 vdda vssa sar10_bpswitch wtg=8u ngtg=2 wp=2u wn=1u ; 0.96 pF, 8.4 kohm, 8.1 ns
+XB4 b4 vin vref railb rail tgn tgp dac4 vdda vssa sar10_bpswitch wtg=6u ngtg=1 wp=1.2u wn=0.6u ; 0.55 pF, 9.1 kohm, 5.0 ns
+XB3 b3 vin vref railb rail tgn tgp dac3 vdda vssa sar10_bpswitch wtg=3u ngtg=1 wp=0.6u wn=0.3u ; 0.23 pF, 26 kohm, 5.9 ns
+XB2 b2 vin vref railb rail tgn tgp dac2 vdda vssa sar10_bpswitch wtg=2.4u ngtg=1 wp=0.3u wn=0.3u ; 0.17 pF, 35 kohm, 6.0 ns
+XB1 b1 vin vref railb rail tgn tgp dac1 vdda vssa sar10_bpswitch wtg=1.6u ngtg=1 wp=0.3u wn=0.3u ; 0.11 pF, 62 kohm, 6.8 ns
+XB0 b0 vin vref railb rail tgn tgp dac0 vdda vssa sar10_bpswitch wtg=1.6u ngtg=1 wp=0.3u wn=0.3u ; 0.09 pF, 62 kohm, 5.6 ns
 
 * dummy unit, grounded during conversion
-XBD bd vin tgn tgp conv vdda vssa sar10_dummyswitch ; 0.10 pF, 158 kohm, 16 ns
+XBD bd vin tgn tgp conv vdda vssa sar10_dummyswitch ; 0.10 pF, 62 kohm, 6.2 ns
 
 * trim slices
 * Switch widths follow the trim weight as in the array slices above.

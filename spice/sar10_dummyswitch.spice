@@ -3,10 +3,10 @@
 .subckt sar10_dummyswitch bot vin tgn tgp conv vdd vss
 
 * sampling transmission gate and its dummies, as in the bit 1 and 0 slices
-XTN vin tgn bot vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XTP vin tgp bot vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XDN bot tgp bot vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XDP bot tgn bot vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XTN vin tgn bot vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XTP vin tgp bot vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+XDN bot tgp bot vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XDP bot tgn bot vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * ground switch
 * conv rises only after every transmission gate is off, so it can drive the switch directly.

@@ -1,10 +1,10 @@
 * sar10 bottom-plate switch slice of the MSB, gated by conv within the slice
 
 .subckt sar10_msbswitch bot vin vref tgn tgp conv convb dac vdd vss
-+ wtg=16u ngtg=4 wp=32u wn=16u
++ wtg=32u ngtg=8 wp=32u wn=16u
 
 * sampling transmission gate
-* 16u for 4.1 kohm at 0.55 V, ss, 1.08 V, -20 C (sar10_core)
+* 32u for 2.1 kohm at 0.55 V, ss, 1.08 V, -20 C (sar10_core)
 XTN vin tgn bot vss sg13_lv_nmos w={wtg} l=0.13u ng={ngtg}
 XTP vin tgp bot vdd sg13_lv_pmos w={wtg} l=0.13u ng={ngtg}
 

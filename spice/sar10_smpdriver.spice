@@ -22,7 +22,7 @@ XE2N ten convd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XE1P ten_m s3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XE2P ten convd ten_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
-* gate buffers, about 80 fF of gates and 60 fF of wire on each line
+* gate buffers, about 160 fF of gates and 60 fF of wire on each line
 XBPN tgp ten vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XBPP tgp ten vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 XBNN tgn tgp vss vss sg13_lv_nmos w=1u l=0.13u ng=1

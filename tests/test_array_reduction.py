@@ -145,3 +145,32 @@ def test_garbled_port_matrix_fails():
         reduction_bench.parse_port_matrix(good.replace("port_matrix b0 b0 2\n", ""), ports)
     with pytest.raises(reduction_bench.simulation.BenchError, match="garbled"):
         reduction_bench.parse_port_matrix(good.replace("b0 b0 2", "b0 b0 two"), ports)
+
+
+PORTS = ["top", *[f"b{bit}" for bit in range(9, -1, -1)], "bd", "t6", "vssa"]
+
+
+def lsb_matrix(plate_ff=0.5, trim_ff=2.0, ground_ff=0.5):
+    """A top plate with every bit and dummy plate at plate_ff, a trim plate and some ground."""
+    size = len(PORTS)
+    matrix = [[0.0] * size for _ in range(size)]
+    for index, port in enumerate(PORTS[1:], 1):
+        coupling = trim_ff if port == "t6" else ground_ff if port == "vssa" else plate_ff
+        matrix[0][index] = matrix[index][0] = -coupling
+    matrix[0][0] = 11 * plate_ff + trim_ff + ground_ff
+    return matrix
+
+
+def test_lsb_at_the_comparator_counts_the_bit_and_dummy_plates():
+    # 5.5 fF of bit and dummy plates on 8 fF of top plate
+    assert reduction_bench.lsb_from_matrix(PORTS, lsb_matrix(), 1.0) == pytest.approx(5.5 / 8.0 / 1024)
+    assert reduction_bench.lsb_from_matrix(PORTS, lsb_matrix(trim_ff=0.0), 2.0) == pytest.approx(
+        5.5 / 6.0 * 2 / 1024)
+
+
+def test_lsb_with_a_wrong_sign_or_a_missing_port_fails():
+    matrix = [[-value for value in row] for row in lsb_matrix()]
+    with pytest.raises(reduction_bench.simulation.BenchError):
+        reduction_bench.lsb_from_matrix(PORTS, matrix, 1.0)
+    with pytest.raises(reduction_bench.simulation.BenchError, match="lacks a port"):
+        reduction_bench.lsb_from_matrix([port for port in PORTS if port != "b3"] + ["x"], lsb_matrix(), 1.0)

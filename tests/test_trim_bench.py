@@ -100,17 +100,14 @@ class IdealRun:
     def read_until(self, mark):
         first = self.inputs[0]
         msb = self.gain * (self.vref / 2 - first) * 1000
-        # the discarded first conversion reads a code low
-        first = self.codes([0])[0].split()
-        first[2] = str(int(first[2]) - 1)
-        return "\n".join([f"msb_difference {msb}", " ".join(first), *self.codes([1, 2]), mark])
+        return "\n".join([f"msb_difference {msb}", *self.codes([0, 1]), mark])
 
     def send(self, commands, mark):
         self.sent = commands
         levels = {line.split()[1]: float(line.split("=")[1]) for line in commands if line.startswith("alter")}
         code = sum(1 << bit for bit in range(7) if levels[f"vtrim{bit}"] > 0)
         self.trim_lsb = 0.5 * code * (-1 if levels["vtrim_sign"] > 0 else 1)
-        return "\n".join(self.codes(range(3, len(self.inputs))) + [mark])
+        return "\n".join(self.codes(range(2, len(self.inputs))) + [mark])
 
     def close(self):
         pass
@@ -135,9 +132,9 @@ def test_trim_bench_known_answer(ideal_run):
     ideal_run(2.3)
     figures = trim_bench.trim_figures(SETUP)
     (run,) = IdealRun.runs
-    assert len(run.inputs) == 7
-    assert f"stop when time > {trim_bench.read_time_ns(2) + 10}n" in run.text
-    assert run.inputs[:3] == [pytest.approx(value / 1024, abs=1e-6) for value in (306.75, 306.75, 307.25)]
+    assert len(run.inputs) == 6
+    assert f"stop when time > {trim_bench.read_time_ns(1) + 10}n" in run.text
+    assert run.inputs[:2] == [pytest.approx(value / 1024, abs=1e-6) for value in (306.75, 307.25)]
     assert figures["trim_sign"] == 0 and figures["trim_code"] == 5
     assert figures["offset_before_lsb"] == pytest.approx(2.5)
     assert figures["lsb_at_comparator_mv"] == pytest.approx(0.84 * 1000 / 1024, rel=1e-3)
@@ -173,12 +170,12 @@ def model_codes(monkeypatch):
     return shift
 
 
-def test_dc_trimmed_converts_sixteen_inputs_after_three(ideal_run, model_codes):
+def test_dc_trimmed_converts_sixteen_inputs_after_two(ideal_run, model_codes):
     ideal_run(1.6)
     figures = trim_bench.dc_trimmed_figures(SETUP)
     (run,) = IdealRun.runs
-    assert len(run.inputs) == 19
-    assert sorted(run.inputs[3:]) == pytest.approx(trim_bench.DC_INPUTS, abs=1e-6)
+    assert len(run.inputs) == 18
+    assert sorted(run.inputs[2:]) == pytest.approx(trim_bench.DC_INPUTS, abs=1e-6)
     assert (figures["trim_sign"], figures["trim_code"]) == (0, 3)
     assert figures["error_max_lsb"] == 1
     assert figures["model_error_max_lsb"] == 1
@@ -217,6 +214,6 @@ def test_trim_bench_tells_the_procedure_which_code_came_from_which_input(monkeyp
     # the upper input may read 1.5 codes above the lower one, never 1.5 below it
     ideal_run(0.0)
     monkeypatch.setattr(IdealRun, "read_until",
-                        lambda self, mark: f"msb_difference 100\n{result(0, 0)}\n{result(1, 306)}\n{result(2, 308)}\n{mark}")
+                        lambda self, mark: f"msb_difference 100\n{result(0, 306)}\n{result(1, 308)}\n{mark}")
     figures = trim_bench.trim_figures(SETUP)
     assert (figures["trim_sign"], figures["trim_code"]) == (0, 1)

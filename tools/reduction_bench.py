@@ -28,12 +28,24 @@ CHECK_CODES = (307, 716)
 TYPICAL = "tt_1p20V_25C"
 
 
+def lsb_from_matrix(ports, matrix, vref):
+    """One LSB at the comparator in volts: the share of the top plate's capacitance that the bit
+    and dummy plates hold, times vref over 1024. The trim plates and the ring are left out."""
+    try:
+        top = ports.index("top")
+        plates = [ports.index(plate) for plate in [f"b{bit}" for bit in range(10)] + ["bd"]]
+    except ValueError as error:
+        raise simulation.BenchError(f"the port matrix lacks a port: {error}") from None
+    array = -sum(matrix[top][plate] for plate in plates)
+    total = matrix[top][top]
+    if not 0 < array < total:
+        raise simulation.BenchError(f"the bit plates hold {array:g} of the top plate's {total:g}")
+    return array / total * vref / CODES
+
+
 def comparator_lsb(setup):
-    """One LSB at the comparator in volts: the array's share of the top plate's capacitance."""
     ports, matrix = array_reduction.nominal_port_matrix(setup)
-    top = ports.index("top")
-    array = -sum(matrix[top, ports.index(plate)] for plate in [f"b{bit}" for bit in range(10)] + ["bd"])
-    return array / matrix[top, top] * setup["vref"] / CODES
+    return lsb_from_matrix(ports, matrix, setup["vref"])
 
 
 def run_deck(setup, path):

@@ -136,10 +136,8 @@ def trimmed_conversions(setup, name, checks, figures):
     vref = setup["vref"]
     tester_inputs = list(trim.tester_inputs(vref))
 
-    # The first conversion after reset reads low (0.125 LSB or more on seed 2 at tt), so it is
-    # made at the lower input and discarded, as the tester does.
-    inputs = [tester_inputs[0], *tester_inputs, *checks]
-    trim_indices = range(1, 1 + len(tester_inputs))
+    inputs = [*tester_inputs, *checks]
+    trim_indices = range(len(tester_inputs))
     deck = conversion_deck("conversions at trim code zero, then after trim", inputs,
                            simulation.signoff_includes(setup), pause_after=trim_indices[-1])
     deck, reduced = array_reduction.reduced_deck(setup, deck, "xcore.xarray", name)

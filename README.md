@@ -158,20 +158,20 @@ specification's ranges, outside CI, written to doc/crossings.md).
 
 ## Known limits of this build
 
-- The vcm line is 0.114 LSB off its source at the sampling instant at ss_1p08V_m20C, against the
-  project's 0.1 LSB (doc/notes/sampling-loop-extracted.md).
-- The sampled charge still remembers the previous code by about 0.35 LSB for a 0.59 V input at
-  ss_1p08V_m20C, the tail of a 28 ns sampling loop, and no bench holds that memory yet
-  (doc/notes/sampling-memory.md, signoff/pending).
-- The first conversion after reset reads up to a quarter LSB low, so the production trim discards
-  it and the trim bench makes 7 conversions a seed, one more than planned
-  (doc/notes/trim-first-conversion.md).
+- The reference and ground switches of a slice share one gate, and its skew alone keeps them from
+  conducting together. The power bench holds the charge they pass at the edges within 10 fC a
+  conversion (row vref_overlap), but no break-before-make is built (signoff/pending,
+  doc/notes/reference-switch-overlap.md).
+- The memory of the previous code is held on four inputs between 0.45 and 0.70 V, each after three
+  codes, not on every input and code (doc/notes/sampling-memory.md).
 - The production trim's repeat count (16 an input) was chosen on the model at tt on one mismatch
   seed. On the model the offset after trim stays within 1 LSB but not within the 0.5 LSB stretch
   at the 99.9th percentile, because the trim weights from the extracted array are not exact
   half-LSB steps (doc/trim_procedure.md).
 - The model's systematic offset holds the reset pair's injection and not the comparator's kick
-  through the bottom-plate switches, which the model has no block run for
+  through the bottom-plate switches, which the model has no block run for. The kick depends on the
+  code, so it acts as a small gain error that the trim does not remove: convert prints its spread
+  (comparator_kick_lsb, 0.35 LSB at ss in `signoff sim`) and no row holds it
   (doc/notes/model-real-number.md).
 - Every node still carries rshunt, 5e11 ohm, because the operating point at ss needs it. On the
   reduced array it leaks 0.0003 LSB from the top plate over a conversion. 1e12, 2e12, 1e13 and

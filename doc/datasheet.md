@@ -59,10 +59,10 @@ later. The first edge after reset loads no result.
 | latency, sampling instant to valid | 10 cycles, 1.0 us |
 | first valid after rst_n rises | 12 cycles after the first rising edge |
 
-The first conversion after reset starts with the array at code zero instead of the previous code,
-and in the trim bench it read up to a quarter LSB lower than the next one at the same input.
-The production trim discards it, and a system that needs every code within the specification from
-the first conversion should do the same.
+The first conversion after reset starts with the array at code zero instead of the previous code.
+It reads like the ones that follow: after a 1.9 us reset its top minus ref before the MSB decision
+is within 0.1 LSB of the second conversion of the same input at every corner (row
+first_conversion_residue), so the production trim counts it.
 
 ## Specification
 
@@ -121,14 +121,14 @@ design, stand in the README for comparison.
 ## Offset trim
 
 The offset trim adds or removes up to 63.5 LSB in steps of half an LSB. A tester converts two DC
-inputs a quarter LSB either side of the ideal transition from code 306 to 307, 16 times each after
-one discarded conversion, and tools/trim.py turns the codes into trim_sign and trim[6:0]. A
+inputs a quarter LSB either side of the ideal transition from code 306 to 307, 16 times each, and
+tools/trim.py turns the codes into trim_sign and trim[6:0]. A
 noise-free part then sits within 0.25 LSB. The procedure refuses readings that disagree beyond what
 the comparator's noise allows. doc/trim_procedure.md gives the inputs, the data format, the
 arithmetic, the errors and the tester time, and the study on the model behind the repeat count.
 
 The trim bench runs the procedure on transistors with one reading an input, because the
-transistor runs have no noise. It makes one discarded conversion, the two trim inputs at trim zero
+transistor runs have no noise. It makes the two trim inputs at trim zero
 and, at the new code, four checks 0.25 LSB apart, all in one transient, on each of the 20 seeds of
 the comparator offset row at every corner. All 60 seed runs ran through, with offsets of -4.5 to
 +3 LSB at trim zero and within 0.5 LSB after trim. The plot shows each seed's offset at trim zero

@@ -22,14 +22,17 @@ so the array's DNL barely touches this transition. The source must settle to wit
 ## Sequence
 
 1. Hold the trim pins at zero (trim_sign = 0, trim = 0), reset the part and release rst_n.
-2. Apply the lower input. Make one conversion and discard it, then make 16 conversions and log them.
+2. Apply the lower input and make 16 conversions, logging all of them.
 3. Apply the upper input and make 16 conversions, logging all of them.
 4. Run `python3 tools/trim.py readings.csv` (add `--vref` if the reference is not 1.0 V).
 5. If it exits with 0, write trim_sign and trim_code as printed. Otherwise refuse the part or test it
    again, and write nothing.
 
-The first conversion after reset reads low (by 0.125 LSB or more on one of two seeds in the trim
-bench at tt_1p20V_25C), so it is never counted (doc/notes/trim-first-conversion.md).
+Every conversion counts, the first after reset included. An earlier build read the first one up to
+a quarter LSB low through the memory of its sampling network, and the procedure discarded it
+(doc/notes/trim-first-conversion.md). The first_conversion bench now holds the first conversion's
+top minus ref before the MSB decision within 0.1 LSB of the second conversion of the same input
+(row first_conversion_residue).
 
 ## Data format
 
@@ -134,18 +137,18 @@ LSB. This was run at one corner on one mismatch seed only.
 
 ## Tester time
 
-A part takes 33 conversions (one discarded, 16 at each input). At 833.33 kS/s that is 39.6 us. The
+A part takes 32 conversions (16 at each input). At 833.33 kS/s that is 38.4 us. The
 rest is the DC source, which must settle twice to 0.05 LSB. We count that settling as the tester's
 own figure. With a source that settles in 1 ms the part takes about 2 ms.
 
 ## Transistor benches
 
 The trim bench runs this procedure with one reading per input, because transistor runs have no
-noise. In one paused transient per seed it makes 7 conversions: the discarded one, the two inputs at
-trim zero, and four checks 0.25 LSB apart about the centre of code 307 after trim. Sign-off runs it
+noise. In one paused transient per seed it makes 6 conversions: the two inputs at trim zero, and
+four checks 0.25 LSB apart about the centre of code 307 after trim. Sign-off runs it
 on the 20 mismatch seeds of the comparator offset row at each of the three corners (samples = 20 in
 signoff/sar10.toml), on transistors with the extracted array reduced to its ports and every other
-block on its SPICE netlist. dc_trimmed makes the same three conversions once a corner, with no
+block on its SPICE netlist. dc_trimmed makes the same two conversions once a corner, with no
 mismatch seed, and then its 16 inputs. The CI run of commit 0437df6 gave the figures below.
 
 | corner | offset at trim zero (LSB) | largest offset after trim (LSB) | seeds at 0.5 LSB | largest offset_tracking (mV) | CPU (minutes) |

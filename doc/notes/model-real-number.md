@@ -37,6 +37,24 @@ instance order. At seed 1 the array bench read b9 = 2008.80 fF and this deck 200
 of an array drawn after the comparator and the reset pair, as in the converter. model_linearity
 still uses bench/array.spice, since there only the spread over seeds counts.
 
+## What the model leaves out
+
+The model has no memory between conversions: the plates take vin exactly while smp is high, whatever
+code the last conversion left. On transistors the convert bench converts 0.45, 0.55, 0.62 and 0.70 V
+three times each after different codes, and the largest spread of one input's top minus ref before
+the MSB decision is 0.058 LSB at ss_1p08V_m20C, 0.007 LSB at tt_1p20V_25C and 0.039 LSB at
+ff_1p32V_85C (`signoff sim signoff/sar10.toml convert`, reduced extracted array, row history within
+0.1 LSB). Rows 4 and 5 rest on this.
+
+Nor does it hold the comparator's kick. At each evaluation the comparator pushes charge into both
+inputs, and the top plate reaches ground through the array and the switches of its plates while ref
+has C(ref). A plate on vref sits behind a slower PMOS switch than one on ground, so top minus ref
+moves further the more plates are on vref. Two ns into the bit 0 evaluation at ss it moved 0.086 mV
+at code 51 and 0.380 mV at code 972, a spread of 0.35 LSB (the same convert run, figure
+comparator_kick_lsb). This acts as a code-dependent offset of a fraction of that size at the last
+decisions, about a gain error, which the trim at code 306 does not remove. The convert codes stay
+within 1 LSB at every corner with it.
+
 ## Benches
 
 model_linearity runs the array bench at its seed and finds all 1023 transition levels by bisection

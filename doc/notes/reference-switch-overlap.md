@@ -27,8 +27,8 @@ bench/power.spice keeps vdda_uw, vref_uw, vcm_uw and total_uw, and adds:
 
 ## Before: no measurable shoot-through
 
-This is HEAD 6dc0f76 with the new power bench. `signoff sim signoff/sar10.toml power --corner
-tt_1p20V_25C` (build/runs/B_power_tt_1p20V_25C):
+This is commit 6dc0f76 with the new power bench, `signoff sim signoff/sar10.toml power --corner
+tt_1p20V_25C` at trim code zero:
 
 | figure | tt |
 |---|---|
@@ -46,7 +46,7 @@ tt_1p20V_25C` (build/runs/B_power_tt_1p20V_25C):
 So at tt, about 0.5 fC of the 8.85 pC that vref gives a conversion passes from vref to ground.
 That is 5e-5 of the total.
 
-A scratch script (build/scratch/overlap.py, not committed) saved the same currents in the convert
+A scratch script, not kept, saved the same currents in the convert
 decks at ss and ff. Those decks have 8 inputs, so bits are both set and cleared. It took the
 smaller of XSP's and XSN's currents, directed, over every window of 20 ns after a clock edge. The
 worst edge of any bit 8 to 0 slice was 0.00004 pC at ss (b8) and 0.0012 pC at ff (b8). A run of
@@ -79,7 +79,7 @@ the driver, and the turn-on edge follows through the transmission gate. That add
     XKP ng vss pg vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
     * trim slice: the NAND's pull-ups drive pg, its series pull-down drives ng, and XKN and XKP as above
 
-| figure | before (HEAD) | after, TG at l=0.13u |
+| figure | before (6dc0f76) | after, TG at l=0.13u |
 |---|---|---|
 | power tt: vref_uw | 7.375 | 7.374 |
 | power tt: total_uw | 10.386 | 10.400 |
@@ -96,14 +96,16 @@ the driver, and the turn-on edge follows through the transmission gate. That add
 | convert ff: top_plate_min_v | 0.0178 | 0.0198 |
 | convert ff: cpu_seconds | 86.1 | 95.9 (+11.4%) |
 
-Each pair of columns ran at the same time on the same load (build/runs/B_* and build/runs/A_*).
-Runs made under different loads moved cpu_seconds by up to 8%, so compare only within a pair.
+Each pair of columns ran at the same time on the same load (`signoff sim` into scratch run folders,
+not kept). Runs made under different loads moved cpu_seconds by up to 8%, so compare only within a
+pair.
 
 The variant was not committed, for four reasons:
 
 1. It buys nothing measurable. vref_charge_pc and vref_peak_ma stay the same to 0.02%, because
    there was no overlap to remove.
-2. It costs 9 to 13% CPU, against the limit of about 5%. Every added device costs about 0.5 s of
+2. It costs 9 to 13% CPU in every whole-converter run, and the trim bench alone takes most of the
+   sign-off's CPU budget. Every added device costs about 0.5 s of
    load time in the 8-conversion convert deck, and nothing else changed: ngspice's rusage gave
    17,204 accepted time points against 17,303 and 79,722 iterations against 80,262.
 3. The skew is not enough at every edge. In a tt trim-127 run, the gate thresholds (pg past 0.65 V
@@ -112,27 +114,27 @@ The variant was not committed, for four reasons:
    transmission gate's NMOS, with its gate at vdd, conducts hard while both gates are low, so ng
    follows pg almost at once.
 4. The power deck at tt with trim code 127 stopped with "timestep too small" at 2.2024 us. It did so
-   twice and the same way, and it does not stop on HEAD. The trim bench runs 60 seeds at non-zero
+   twice and the same way, and it does not stop on 6dc0f76. The trim bench runs 60 seeds at non-zero
    trim codes.
 
 A longer transmission gate (l=1u) gave a clear break. It cost 19 to 21% CPU (104.5 s against 87.3 s
 for the ss convert deck in one controlled pair). Because b8 then floats for about 1 ns, the MSB
 clearing at the same edge dragged b8 to -0.40 V at tt, until its NMOS switch conducted from ground;
-on HEAD b8 goes down to -0.31 V. Putting a kit rhigh resistor (30 kohm) in place of the transmission
+on 6dc0f76 b8 goes down to -0.31 V. Putting a kit rhigh resistor (30 kohm) in place of the transmission
 gate cost 9.6%: r3_cmc loads about as slowly as a PSP MOSFET.
 
-## What would meet both limits
+## What we kept
 
-Any break-before-make built per slice needs at least 2 MOSFETs (or two kit devices) a slice. The
-CPU limit allows about 9 devices over the whole core. So either:
+The slices keep one gate for both switches, and the requirement holds as measured. power now runs
+at trim code 127, so every trim slice switches too, and its row vref_overlap holds the charge that
+passes while both switches of a slice conduct within 10 fC a conversion at every corner. At ff,
+85 C the whole sum (overlap_fc) is 35 fC, but nearly all of it is off-state leakage of up to 13 nA
+a slice, spread evenly over the conversion. The row therefore counts only current above 0.1 uA
+(overlap_edges_fc), which flows only at an edge. A break-before-make built in something the slices
+share, such as a dac_p and dac_n per bit from the logic, would change the logic's timing and is not
+built (signoff/pending, break_before_make).
 
-- the requirement holds as measured rather than by construction. The power bench's overlap figures
-  would then get a row, for example overlap_fc within 10 fC a conversion at every corner, with the
-  trim codes exercised. This is the recommendation here.
-- or break-before-make goes into something the slices share: the logic (a dac_p and dac_n per bit,
-  made in standard cells), or the series-switch rails, opened around each dac edge. Both change the
-  driver's or the logic's timing and need their own review.
-
-R25's diagnosis should be corrected either way. vref's excess over the ideal is the array's
-parasitic load (R25's figures: the whole plate load against the unit capacitors), not switch
-overlap.
+The figures above are from the circuit of commit 6dc0f76. Since then each bit 8 to 0 slice has its
+series switch on the plate side (doc/notes/sampling-memory.md), the measurement follows the new
+order, and power runs at trim code 127. The README and the datasheet give the current figures
+with their run.

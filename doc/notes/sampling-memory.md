@@ -40,15 +40,10 @@ more CPU (convert: 92 s against 83 s).
 With the fix, convert reads every input within 1 LSB at all three corners (0 LSB at ss), and
 dc_trimmed at ss reads 0.59 V as 604 with model_agreement at 1 LSB (`signoff sim` of this build).
 
-## What is left
+## What was left
 
-The remaining spread of about 0.3 mV is the tail of the sampling loop, not of any one plate. Read
-0.3 ns before the release, every plate sits within 0.14 mV of vin, and the error decays with one
-time constant of about 28 ns from 150 ns before the release on, against the plan's 20 ns. The vcm
-source's 2 kohm charges C(ref) as well as the array through the two reset switches, which doubles
-its share of the loop. The readings also scatter by about 0.1 mV between conversions that should
-agree, near the solver's own tolerance on these nodes. A bench that holds the memory within 0.1 LSB,
-and a sampling loop that meets it, are not built yet (signoff/pending, history).
+A spread of about 0.3 mV remained, which we first took for the tail of the sampling loop and for
+solver scatter. The history figure below showed that it is neither.
 
 ## The history figure on that circuit
 
@@ -68,3 +63,51 @@ it failed at every corner:
 The vcm_error row, read now over twenty sampling instants, rose from 0.114 to 0.161 LSB at ss. The
 same deck with 0.55 V held for all twenty conversions gave residues within 1 uV of each other after
 the first, so the spread is the previous code's doing, not drift or solver noise.
+
+## Two causes, and the repair
+
+Scratch copies of the ss convert deck (`ngspice -b` in a copy of the signoff run folder, circuit
+edited there) split the spread into two parts.
+
+The first is the switches' gate charge at the sampling instant. The logic applies the MSB trial on
+the edge that releases the top plate, so every bit 8 to 0 that was 1 in the last code turns its
+reference switch off and its ground switch on at that instant. In each slice those two switches sat
+next to the plate, with the series switches behind them, so their gate charge landed on a plate that
+the reset switch was still letting go of. With the previous code 972, the plates of bits 8 and 7
+jumped by 3 mV within 0.2 ns of the release. After 0.95 V the residue of 0.55 V stood 0.18 mV below
+its value after 0.05 V, while 0.3 ns before the release every plate had been within 0.03 mV of vin
+in both conversions. Swapping each stack, so that the series switch gated by the driver's rail line
+sits on the plate and the switch gated by dac sits behind it, puts that charge on the inner node.
+The rail lines only move once conv has risen, when the top plate floats and the gates are open, so
+nothing that follows dac touches a plate while it samples. This costs no device.
+
+The second is the loop's tail at 0.55 V, where both devices of a gate are weakest. Each gate was
+sized for 15 ns on its own plate, but the vcm source and the input source take about 11 ns of the
+loop as well. The gates are now twice as wide (a time constant near 7.5 ns at ss, sar10_core lists
+each with its resistance from a DC sweep at ss, 1.08 V, -20 C). The gates of bits 4 to 0 and of the
+dummy unit keep a single finger, which a DC sweep showed to be stronger per um than narrow fingers
+(6 um: 9.1 kohm as one finger, 12.8 kohm as two). The gate lines now carry about 160 fF of gates,
+and their buffers were kept.
+
+| circuit, ss_1p08V_m20C | 0.45 V | 0.55 V | 0.62 V | 0.70 V | vcm_error_lsb |
+|---|---|---|---|---|---|
+| commit 6dc0f76 | 0.136 | 0.402 | 0.145 | 0.202 | 0.161 |
+| gates twice as wide (scratch) | 0.127 | 0.219 | 0.125 | 0.190 | 0.085 |
+| switch stacks swapped (scratch) | 0.010 | 0.234 | 0.055 | 0.018 | 0.157 |
+| both (scratch, two fingers on the small gates) | 0.007 | 0.061 | 0.018 | 0.013 | 0.087 |
+
+Memory in LSB at the comparator. The wider gates alone left the kick, and the swap alone left the
+tail at 0.55 V.
+
+With both in the design (`signoff sim signoff/sar10.toml convert --corner NAME`, reduced extracted
+array), history is met at every corner and so is vcm_error on the twenty conversions:
+
+| corner | 0.45 V | 0.55 V | 0.62 V | 0.70 V | memory_lsb | vcm_error_lsb | error_max_lsb | cpu_seconds |
+|---|---|---|---|---|---|---|---|---|
+| ss_1p08V_m20C | 0.007 | 0.058 | 0.018 | 0.012 | 0.058 | 0.087 | 1 | 217.8 |
+| tt_1p20V_25C | 0.004 | 0.005 | 0.005 | 0.007 | 0.007 | 0.019 | 1 | 209.2 |
+| ff_1p32V_85C | 0.027 | 0.031 | 0.028 | 0.039 | 0.039 | 0.011 | 1 | 214.8 |
+
+Every code moved by at most 1 from the run before the repair, and top_plate_min_v stayed above
+0 V (0.010 V at ss). The first conversion after a long reset now reads 0.585 V within 0.015 LSB of
+the second (first_conversion at the three corners), so the trim no longer discards it.

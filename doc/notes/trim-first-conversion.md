@@ -32,3 +32,14 @@ checks) and dc_trimmed makes 19. The table shows the figures of the runs.
 | first conversion used | 309 310, sign 0 code 6, -0.25 LSB | 305 306, sign 1 code 2, 0.5 LSB |
 | pair converted twice, second used (scratch) | 309 310, sign 0 code 6, -0.25 LSB | 306 306, sign 1 code 1, 0 LSB |
 | the same with a 1.9 us reset (scratch) | 309 310, sign 0 code 6, -0.25 LSB | 306 306, sign 1 code 1, 0 LSB |
+
+## Since then
+
+The low first conversion was the memory of the sampling network (doc/notes/sampling-memory.md).
+Reset leaves every dac bit at 0, so the first sample starts from a different code than the ones
+that follow, and the sampled charge then depended on the previous code. With the switch stacks
+swapped and the gates widened, first_conversion converts 0.585 V twice after a 1.9 us reset and
+reads the first conversion's top minus ref before the MSB decision within 0.015, 0.009 and 0.004 LSB
+of the second at ss_1p08V_m20C, tt_1p20V_25C and ff_1p32V_85C (`signoff sim`, row
+first_conversion_residue within 0.1 LSB). The procedure and the trim bench no longer discard it, so
+the bench makes 6 conversions a seed and dc_trimmed 18.
