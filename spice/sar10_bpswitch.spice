@@ -5,7 +5,7 @@
 
 * sampling transmission gate
 * Sized from its resistance at 0.55 V, ss, 1.08 V, -20 C, where both devices are near threshold,
-* for a time constant within 20 ns on the plate's extracted load (sar10_core).
+* for a time constant near 7.5 ns on the plate's extracted load (sar10_core).
 XTN vin tgn bot vss sg13_lv_nmos w={wtg} l=0.13u ng={ngtg}
 XTP vin tgp bot vdd sg13_lv_pmos w={wtg} l=0.13u ng={ngtg}
 
