@@ -58,14 +58,16 @@ signoff/pending lists every row and part that is open.
 
 doc/datasheet.md holds every row of the specification at every corner, with the run that made it and
 whether it comes from transistors with the extracted array, a schematic, the model or the logic
-flow, beside the plots in doc/plots/. In short, from the CI run of commit 0437df6 (`bash .ci/run` on
-a clean clone beside shared/), every binding row is met, rows 4 and 7 at tt and the others at all
-three corners: 16 DC inputs after trim within 1 LSB (row 1), comparator offset sigma 1.66 mV at
-worst (row 2), offset after trim within 0.5 LSB on all 60 seed runs (row 3 and its stretch),
-linearity yield 1.00 over 200 seeds on the model (row 4), SINAD 58.4 dB at worst on the model
-(row 5), decision time 5.34 ns at ss (row 6) and 10.39 uW (row 7), and the model agrees with the
-transistors within 1 LSB. The drawn array alone ends SIGNOFF PASS, the converter SIGNOFF OPEN on the
-project's own vcm_error row (0.114 LSB at ss against 0.1 LSB, signoff/pending).
+flow, beside the plots in doc/plots/. In short, from the CI run of commit a2a2f09 (`bash .ci/run` on
+a clean clone beside shared/), every row is met, rows 4 and 7 at tt and the others at all three
+corners: 16 DC inputs after trim within 1 LSB (row 1), comparator offset sigma 1.66 mV at worst
+(row 2), offset after trim within 0.5 LSB on all 60 seed runs (row 3 and its stretch), linearity
+yield 1.00 over 200 seeds on the model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision
+time 5.34 ns at ss (row 6) and 12.74 uW at trim code 127 (row 7), and the model agrees with the
+transistors within 1 LSB. The sampled charge forgets the previous code to 0.058 LSB at worst (row
+history) and the vcm line is within 0.087 LSB of its source at the sampling instant. Both the drawn
+array alone and the converter end SIGNOFF PASS. signoff/pending keeps one project item, the
+break-before-make that the slices do not build (below).
 
 After `make test`, signoff writes the converter's rows to build/signoff/sar10/spec/table.md, one line
 a row with its worst figure over every corner and seed, where that fell, the least and the greatest
@@ -80,31 +82,32 @@ the array in it is extracted. The figure of each corner and seed is in spec/valu
 | budget (architecture, 2-core CI) | 15 s at tt | 150 CPU-minutes for all of .ci/run | 120 min at most on 2 cores |
 | first build, CI of 8c525a1, schematic array | 44 to 52 s at tt | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
 | extracted array, CI of b442edd, 5 conversions a trim seed | 32.1 s at tt (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
-| this build, CI of 0437df6, the extracted array reduced to its ports | about 12 s at tt (convert: 98 s for 250 ns of reset and 8 conversions) | 122 CPU-minutes for all of .ci/run | 18.9 min on 8 cores |
+| CI of 0437df6, the extracted array reduced to its ports | about 12 s at tt (convert: 98 s for 250 ns of reset and 8 conversions) | 122 CPU-minutes for all of .ci/run | 18.9 min on 8 cores |
+| this build, CI of a2a2f09, twice the gate width, 6 conversions a trim seed | about 10 s at tt (convert: 206 s for 250 ns of reset and 20 conversions) | 111 CPU-minutes for all of .ci/run | 18.8 min on 8 cores |
 
-The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (7,200 s
-user and 107 s system in the run of 0437df6), so on a 2-core machine at least 61 minutes.
+The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (6,539 s
+user and 101 s system in the run of a2a2f09), so on a 2-core machine at least 56 minutes.
 `make test` prints each bench's share after the sign-off (tools/cpu_table.py), from the CPU that every
 command bench prints (its own and its children's) and the elapsed time of each deck's single-thread
 ngspice run:
 
-| bench | runs | CPU-minutes in the run of 0437df6 |
+| bench | runs | CPU-minutes in the run of a2a2f09 |
 |---|---|---|
-| trim (7 conversions a seed, and each seed's first pass and comparator run) | 60 | 85.0 |
-| dc_trimmed (19 conversions and the model's block runs) | 3 | 10.9 |
-| convert | 3 | 5.0 |
-| model_linearity (arrays from the reduction, then the model) | 200 | 3.3 |
-| array_reduction (including two conversions on the extracted array at tt) | 12 | 3.0 |
-| trim_range (18 readings, each stopped 46 ns after the sampling instant) | 3 | 2.9 |
-| logic_flow | 1 | 2.8 |
-| comparator_offset | 60 | 2.1 |
-| first_conversion | 3 | 0.8 |
-| power | 1 | 0.7 |
+| trim (6 conversions a seed, and each seed's first pass and comparator run) | 60 | 65.8 |
+| convert (20 conversions) | 3 | 10.7 |
+| dc_trimmed (18 conversions and the model's block runs) | 3 | 9.8 |
+| model_linearity (arrays from the reduction, then the model) | 200 | 3.6 |
+| trim_range (18 readings, each stopped 46 ns after the sampling instant) | 3 | 3.0 |
+| array_reduction (including two conversions on the extracted array at tt) | 12 | 2.8 |
+| logic_flow | 1 | 2.5 |
+| power (at every corner for row vref_overlap) | 3 | 2.2 |
+| comparator_offset | 60 | 2.0 |
+| first_conversion (two conversions) | 3 | 1.4 |
 | sar10_array (array bench, DRC, LVS, extraction) | | 0.7 |
-| model_dynamic, logic_bench, comparator_delay | 7 | 0.5 |
-| all benches | | 117.7 |
+| model_dynamic, logic_bench, comparator_delay | 7 | 0.4 |
+| all benches | | 104.9 |
 
-The rest of the 122 minutes is the builds, the unit tests (48 s) and the three planted faults (89 s
+The rest of the 111 minutes is the builds, the unit tests (43 s) and the three planted faults (204 s
 of wall time, run in parallel). doc/notes/conversion-cpu-time.md keeps the attempts behind these
 figures.
 
@@ -126,8 +129,8 @@ with an error before any simulation. `make test` runs `signoff run signoff/sar10
 drawn array alone) and `signoff run signoff/sar10.toml` (the converter); .ci/run installs what it
 needs and calls it.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
-failing item stands in signoff/pending with its reason, which is where this build stands.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, which is where this build
+stands. `SIGNOFF OPEN` would mean that every failing item stands in signoff/pending with its reason.
 
 Other targets: `make model` (the real-number model and its Verilator harness, built into
 build/model/), `make logic-bench` and `make logic-flow` (the logic's bench around the model and its

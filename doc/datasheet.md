@@ -66,11 +66,10 @@ first_conversion_residue), so the production trim counts it.
 
 ## Specification
 
-Every figure in this section comes from `bash .ci/run` on a clean clone of commit 0437df6 (`signoff
+Every figure in this section comes from `bash .ci/run` on a clean clone of commit a2a2f09 (`signoff
 run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of the locked
-limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Later commits,
-which have not been through CI, change the documents, the plots' script, trim.py's input checks and
-the code of the reduction benches, which is meant to leave every figure as it is. Where a row has
+limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Both runs ended
+SIGNOFF PASS. Later commits change only the documents and the plots. Where a row has
 samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield). "Transistors"
 means every block on transistors with the drawn array extracted, reduced exactly to its ports with
 the seed's own capacitor draws, and the logic co-simulated; "schematic" a block alone on its
@@ -78,25 +77,28 @@ netlist; "model" the real-number model with its parameters from block runs at th
 
 | row (limit) | source | tt | ss | ff |
 |---|---|---|---|---|
-| converts_typical, converts_every_corner: largest code error, 8 DC inputs, trim zero (2 LSB) | transistors | 1 | 0 | 1 |
+| converts_typical, converts_every_corner: largest code error, 20 DC inputs, trim zero (2 LSB) | transistors | 1 | 1 | 1 |
 | row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 1 | 1 |
 | model_agreement: largest code difference, model against transistors, the same 16 inputs (1 LSB) | model and transistors | 1 | 1 | 1 |
 | row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.61 | 1.62 | 1.66 |
-| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.50 | 0.50 | 0.50 |
+| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.25 | 0.50 | 0.50 |
 | row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 51.0 | 51.4 | 50.4 |
 | row 4, linearity_yield: share of 200 seeds with DNL, INL and codes within the row (0.95) | model | 1.00 | tt only | tt only |
 | row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 58.6 | 59.5 | 58.4 |
 | sfdr_stretch (68 dB) | model | 77.2 | 79.5 | 78.4 |
 | row 6, decision_time: at 0.42 mV overdrive (20 ns) | schematic | 2.97 | 5.34 | 2.30 |
-| row 7, power: vdda, vref and vcm (30 uW) | transistors | 10.39 | tt only | tt only |
+| row 7, power: vdda, vref and vcm at trim code 127 (30 uW) | transistors | 12.74 | 11.99, no row | 14.34, no row |
 | trim_step: largest step between adjacent signed trim codes (1 LSB) | transistors | 0.60 | 0.59 | 0.61 |
 | trim_weight_order: weights out of order or of the wrong sign (0) | transistors | 0 | 0 | 0 |
-| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV) | transistors | 0.31 | 0.27 | 0.38 |
-| first_conversion: code error of the first conversion after a 1.9 us reset (2 LSB) | transistors | 1 | 0 | 1 |
+| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV) | transistors | 0.34 | 0.37 | 0.42 |
+| first_conversion: code error of the first conversion of 0.585 V after a 1.9 us reset (2 LSB) | transistors | 0 | 0 | 1 |
+| first_conversion_residue: its top minus ref before the MSB decision against the second conversion (0.1 LSB) | transistors | 0.009 | 0.015 | 0.004 |
 | reset_gate_stress: largest voltage across the reset cell (1.65 V) | transistors | 1.48 | 1.50 | 1.46 |
-| top_plate_min: lowest top plate (at least -0.3 V) | transistors | 0.001 | -0.000 | 0.018 |
-| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.160 | 0.044 | 0.278 |
-| vcm_error: vcm pin against its source at the sampling instant (0.1 LSB), open | transistors | 0.026 | 0.114 | 0.011 |
+| top_plate_min: lowest top plate (at least -0.3 V) | transistors | 0.012 | 0.010 | 0.029 |
+| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.163 | 0.047 | 0.280 |
+| vcm_error: vcm pin against its source at the sampling instant, 20 conversions (0.1 LSB) | transistors | 0.019 | 0.087 | 0.011 |
+| history: spread of top minus ref before the MSB decision of 0.45, 0.55, 0.62 and 0.70 V, each after three codes (0.1 LSB) | transistors | 0.007 | 0.058 | 0.039 |
+| vref_overlap: charge a conversion passes from vref to ground while both switches of a slice conduct, trim code 127 (10 fC) | transistors | 0.16 | 0.01 | 1.08 |
 | array_reduction: reduced port matrix against .ac of the extracted array, largest relative entry difference, nominal and 3 seeds (1e-4) | extracted array | 4.8e-6 | 4.6e-6 | 4.3e-6 |
 | array_reduction_draws: transistor delvto, full against reduced converter deck, 3 seeds (0 mV) | transistors | 0 | 0 | 0 |
 | array_reduction_codes, array_reduction_msb_residue: codes 307 and 716 on both arrays (0), MSB residue difference (0.05 LSB) | transistors | 0, 0.029 | tt only | tt only |
@@ -105,12 +107,22 @@ netlist; "model" the real-number model with its parameters from block runs at th
 
 Row 1 (dc_after_trim) is within 1 LSB at every corner. In the first run on the reduced array one
 input of sixteen (0.59 V, converted after 0.41 V) read 2 LSB low at ss_1p08V_m20C, because the
-sampled charge remembered the previous code. The transmission gates are now sized on the plates'
-extracted loads and no plate shares a rail while it samples (doc/notes/sampling-memory.md). Some
-memory is left, about 0.35 LSB for that input in a scratch run, and no bench holds it yet
-(signoff/pending). The vcm row is the project's own, tighter than the plan's budget for a single
-channel, and is open (doc/notes/sampling-loop-extracted.md). Its figure, about 0.1 mV, lies near the
-solver's tolerance.
+sampled charge remembered the previous code. The convert bench now converts four inputs from 0.45 to
+0.70 V, where the sampling gates are weakest, three times each after different codes, and the
+history row holds the spread of each within 0.1 LSB. Two faults made that memory: the switches that
+take the MSB trial at the sampling instant kicked their plates while the top plate was being
+released, and the sampling loop was too slow at 0.55 V. Each bit 8 to 0 slice now has its series
+switch on the plate side, and the gates are twice as wide (doc/notes/sampling-memory.md). The vcm
+row is the project's own, tighter than the plan's budget for a single channel.
+
+The power row runs at trim code 127 with trim_sign low, so every trim slice switches in each
+conversion. The reference and ground switches of a slice share one gate, and the charge that passes
+from vref to ground while both conduct is about 1 fC a conversion at worst, against 11 pC that vref
+gives the array (doc/notes/reference-switch-overlap.md). The comparator's kick on the top plate
+depends on the code: 2 ns into the bit 0 evaluation, top minus ref spreads by 0.35 LSB over the
+convert inputs at ss, 0.69 LSB at tt and 1.12 LSB at ff, where the latch has partly regenerated by
+then. It acts as a small gain error, which no row holds and the model leaves out
+(doc/notes/model-real-number.md).
 
 No schematic-array figures of this build exist, because every whole-converter bench takes the
 extracted array. The reduction is exact to the printed digits of the array_reduction rows, and the
@@ -189,11 +201,13 @@ points equal the CI run's decision_time figures.
 
 ## Power
 
-The power bench converts mid-scale four times and averages from the second conversion, on
-transistors with the extracted array at tt_1p20V_25C: 10.39 uW in all, of which 3.00 uW from
-vdda, 7.37 uW from vref and 0.008 uW from vcm, against 30 uW. The logic and the input source
-are excluded. The reference charges the extracted bottom plates at every trial, so it takes most of
-it.
+The power bench converts mid-scale four times at trim code 127 and averages from the second
+conversion, on transistors with the extracted array at tt_1p20V_25C: 12.74 uW in all, of which
+3.22 uW from vdda, 9.51 uW from vref and 0.008 uW from vcm, against 30 uW. The logic and the input
+source are excluded. vref gives 11.4 pC a conversion in peaks of up to 0.99 mA. It charges the
+extracted bottom plates at every trial, with their coupling to the other plates and to substrate,
+so it takes most of the power. At trim code zero the CI run of 0437df6 read 10.39 uW, 7.37 uW of it
+from vref. ss gives 11.99 uW and ff 14.34 uW.
 
 ## The drawn array
 
@@ -224,8 +238,8 @@ wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
 ## What was run and what was not
 
 Run, in the CI run named above, at all three corners: convert, dc_trimmed, first_conversion,
-trim_range, comparator_delay and model_dynamic, the comparator offset and the trim bench on the same
-20 seeds, and array_reduction nominal and on three seeds. At tt only: power, model_linearity on
+power, trim_range, comparator_delay and model_dynamic, the comparator offset and the trim bench on
+the same 20 seeds, and array_reduction nominal and on three seeds. At tt only: model_linearity on
 200 seeds, and array_reduction's two conversions on the extracted array. Once, with no process
 corner: the logic bench and the logic flow. The array's own sign-off ran its bench at all three
 corners, with DRC, LVS and extraction. The three planted faults (the MSB slices' controls swapped
@@ -239,7 +253,7 @@ run's folders and from an overdrive sweep of comparator_delay at each corner
 
 Not run: any block other than the array drawn or extracted, the kit's density and antenna rules on
 the array, a transient noise simulation of the converter (the model carries the noise), the second
-channel and its crosstalk through a shared vcm, a bench that holds the memory of the previous code
+channel and its crosstalk through a shared vcm, a break-before-make circuit in the slices
 (signoff/pending), and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md).
 `make crossings` last ran on commit 76b643b, before this build's trim, model and logic work and the
-resized sampling gates, and its report is doc/crossings.md.
+resized sampling gates and switch stacks, and its report is doc/crossings.md.

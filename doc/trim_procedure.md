@@ -78,7 +78,7 @@ trim_code = 8
 ## Checks on the readings
 
 The comparator's input noise is 162 to 219 uV rms over the three corners, the .noise estimate that
-model_dynamic takes from the schematic comparator in the CI run of commit 0437df6. An LSB is 0.81 to
+model_dynamic takes from the schematic comparator in the CI run of a2a2f09. An LSB is 0.81 to
 0.82 mV at the comparator, so a reading carries 0.197 to 0.271 LSB rms of noise at the input. At one
 level the readings take two adjacent codes, sometimes three. Four codes (a spread of 3) need two
 noise samples more than 2 LSB apart, above 5 sigma of their difference. We estimated, for 0.3 LSB
@@ -149,14 +149,14 @@ four checks 0.25 LSB apart about the centre of code 307 after trim. Sign-off run
 on the 20 mismatch seeds of the comparator offset row at each of the three corners (samples = 20 in
 signoff/sar10.toml), on transistors with the extracted array reduced to its ports and every other
 block on its SPICE netlist. dc_trimmed makes the same two conversions once a corner, with no
-mismatch seed, and then its 16 inputs. The CI run of commit 0437df6 gave the figures below.
+mismatch seed, and then its 16 inputs. The CI run of commit a2a2f09 gave the figures below.
 
 | corner | offset at trim zero (LSB) | largest offset after trim (LSB) | seeds at 0.5 LSB | largest offset_tracking (mV) | CPU (minutes) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | -3.5 to 2.5 | 0.5 | 3 | 0.31 | 27.3 |
-| ss_1p08V_m20C | -3.0 to 3.0 | 0.5 | 3 | 0.27 | 30.5 |
-| ff_1p32V_85C | -4.5 to 3.0 | 0.5 | 1 | 0.38 | 27.2 |
+| tt_1p20V_25C | -3.5 to 2.5 | 0.25 | 0 | 0.34 | 21.8 |
+| ss_1p08V_m20C | -3.0 to 3.0 | 0.5 | 1 | 0.37 | 22.2 |
+| ff_1p32V_85C | -4.5 to 3.0 | 0.5 | 1 | 0.42 | 21.8 |
 
-The 60 runs took 85.0 CPU-minutes, each with its seed's first pass and comparator-alone run. The
+The 60 runs took 65.8 CPU-minutes, each with its seed's first pass and comparator-alone run. The
 four checks resolve the offset after trim in steps of 0.25 LSB, so a reading of 0.5 LSB stands for a
 remaining offset from 0.375 to 0.625 LSB.

@@ -122,3 +122,11 @@ codes equal and the MSB residue within 0.03 LSB at tt. With the resized sampling
 switches of sampling-memory.md, convert took 94 to 107 s for its eight conversions at the three
 corners in the CI run of 0437df6, about 12 s a conversion on a busy machine. All of .ci/run took 122
 CPU-minutes (CI run of 0437df6), within the 150, and the README's table gives each bench's share.
+
+## Since attempt 7
+
+The sampling repair doubled the transmission gates, swapped each slice's switch stack and made
+convert twenty conversions, and the trim stopped discarding its first conversion. In the CI run of
+commit a2a2f09 convert took 206 to 219 s for its twenty conversions, about 10 s a conversion, the
+trim bench fell from 85.0 to 65.8 CPU-minutes for its 60 runs (6 conversions a seed against 7),
+and all of .ci/run took 111 CPU-minutes (6,539 s user and 101 s system).

@@ -43,17 +43,18 @@ The model has no memory between conversions: the plates take vin exactly while s
 code the last conversion left. On transistors the convert bench converts 0.45, 0.55, 0.62 and 0.70 V
 three times each after different codes, and the largest spread of one input's top minus ref before
 the MSB decision is 0.058 LSB at ss_1p08V_m20C, 0.007 LSB at tt_1p20V_25C and 0.039 LSB at
-ff_1p32V_85C (`signoff sim signoff/sar10.toml convert`, reduced extracted array, row history within
-0.1 LSB). Rows 4 and 5 rest on this.
+ff_1p32V_85C (CI run of a2a2f09, reduced extracted array, row history within 0.1 LSB). Rows 4 and 5 rest on this.
 
 Nor does it hold the comparator's kick. At each evaluation the comparator pushes charge into both
 inputs, and the top plate reaches ground through the array and the switches of its plates while ref
 has C(ref). A plate on vref sits behind a slower PMOS switch than one on ground, so top minus ref
 moves further the more plates are on vref. Two ns into the bit 0 evaluation at ss it moved 0.086 mV
-at code 51 and 0.380 mV at code 972, a spread of 0.35 LSB (the same convert run, figure
-comparator_kick_lsb). This acts as a code-dependent offset of a fraction of that size at the last
-decisions, about a gain error, which the trim at code 306 does not remove. The convert codes stay
-within 1 LSB at every corner with it.
+at code 51 and 0.380 mV at code 972, a spread of 0.35 LSB over the twenty convert inputs (figure
+comparator_kick_lsb, CI run of a2a2f09). At tt the spread is 0.69 LSB and at ff 1.12 LSB, but there
+the latch has partly regenerated 2 ns in (decision time 3.0 and 2.3 ns at half an LSB), so those
+figures hold some of the decision's own kick. This acts as a code-dependent offset of a fraction of
+that size at the last decisions, about a gain error, which the trim at code 306 does not remove. The
+convert codes stay within 1 LSB at every corner with it.
 
 ## Benches
 

@@ -136,5 +136,16 @@ built (signoff/pending, break_before_make).
 
 The figures above are from the circuit of commit 6dc0f76. Since then each bit 8 to 0 slice has its
 series switch on the plate side (doc/notes/sampling-memory.md), the measurement follows the new
-order, and power runs at trim code 127. The README and the datasheet give the current figures
-with their run.
+order, and power runs at trim code 127. The CI run of commit a2a2f09 gave:
+
+| figure (power, trim code 127) | tt_1p20V_25C | ss_1p08V_m20C | ff_1p32V_85C |
+|---|---|---|---|
+| total_uw | 12.74 | 11.99 | 14.34 |
+| vref_uw | 9.51 | 9.71 | 9.33 |
+| vref_charge_pc | 11.41 | 11.65 | 11.20 |
+| vref_peak_ma | 0.99 | 0.77 | 1.23 |
+| overlap_fc, leakage included | 0.64 | 0.03 | 34.93 |
+| overlap_edges_fc (row vref_overlap, 10 fC) | 0.16 | 0.01 | 1.08 |
+| overlap_peak_ua | 1.65 | 0.20 | 6.41 |
+
+The trim plates add about 2.6 pC a conversion to vref's charge against trim code zero.

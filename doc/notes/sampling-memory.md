@@ -108,6 +108,6 @@ array), history is met at every corner and so is vcm_error on the twenty convers
 | tt_1p20V_25C | 0.004 | 0.005 | 0.005 | 0.007 | 0.007 | 0.019 | 1 | 209.2 |
 | ff_1p32V_85C | 0.027 | 0.031 | 0.028 | 0.039 | 0.039 | 0.011 | 1 | 214.8 |
 
-Every code moved by at most 1 from the run before the repair, and top_plate_min_v stayed above
+The CI run of commit a2a2f09 gave the same figures. Every code moved by at most 1 from the run before the repair, and top_plate_min_v stayed above
 0 V (0.010 V at ss). The first conversion after a long reset now reads 0.585 V within 0.015 LSB of
 the second (first_conversion at the three corners), so the trim no longer discards it.
