@@ -3,7 +3,7 @@
 .subckt sar10_smpdriver smp sign tgn tgp conv convb phase railb rail vdd vss
 
 * delay chain, long channels
-* Four L=1u stages hold the transmission gates on for about 1 ns past the
+* Four L=1u stages hold the transmission gates on for about 2 ns past the
 * top-plate release at ff, so their injection lands on driven nodes.
 XC1N s1 smp vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 XC1P s1 smp vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
@@ -47,9 +47,9 @@ XIDP convd convb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * transmission gate is open. rail comes three stages after railb, so the MSB plate reaches vref
 * before bits 8 to 0 leave vin. The other order takes the floating top plate, and the MSB plate
 * with it, 0.25 V below ground at ss (doc/notes/top-plate-dip-at-sampling.md).
-XRBN railb conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 66 um of series PMOS gate within 0.3 ns
+XRBN railb conv vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 66 um of series PMOS gate, 0.4 ns after conv at ff, 0.9 ns at ss
 XRBP railb conv vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XRD1N railc railb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; with XRD2 about 2 ns at ss
+XRD1N railc railb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; with XRD2 about 1.7 ns at ss
 XRD1P railc railb vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 XRD2N raild railc vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 XRD2P raild railc vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1

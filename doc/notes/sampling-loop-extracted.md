@@ -35,3 +35,13 @@ so offset_after_trim had no value for them, and the change was taken back before
 of record. The vcm_error row stays open at 0.113 LSB at ss in signoff/pending after three recorded
 attempts; the doubled reset switches are the lead for the next one, once the trim runs converge
 with them.
+
+## Since then
+
+The gates are now twice as wide after all (doc/notes/sampling-memory.md), sized for about 7.5 ns on
+each plate's reduced extracted load, and vcm_error reads 0.087 LSB at ss_1p08V_m20C over the twenty
+conversions of the convert bench (CI run of commit a2a2f09). This time no code rose by 2 to 3 LSB:
+every convert code moved by at most 1 against the run before, at all three corners. The codes of
+the first try were read on the extracted array, whose rshunt leak from the top plate's inner nodes
+moved the residues by up to 0.5 LSB by bit 0 (doc/notes/array-reduction.md), and with the old
+switch slices, so that run and this one do not isolate a single cause.

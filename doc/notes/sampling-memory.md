@@ -87,7 +87,10 @@ loop as well. The gates are now twice as wide (a time constant near 7.5 ns at ss
 each with its resistance from a DC sweep at ss, 1.08 V, -20 C). The gates of bits 4 to 0 and of the
 dummy unit keep a single finger, which a DC sweep showed to be stronger per um than narrow fingers
 (6 um: 9.1 kohm as one finger, 12.8 kohm as two). The gate lines now carry about 160 fF of gates,
-and their buffers were kept.
+and their buffers were kept. In the CI run's convert deck at ff_1p32V_85C, cut to one conversion,
+the reset switch's gate is down 0.1 ns after top_rst falls, tgp reaches half supply 2.1 ns and tgn
+2.7 ns after it, and conv 3.4 ns after it (5.6 ns at ss), so the gates still open well after the top
+plate is free and the slices still switch only after the gates are open.
 
 | circuit, ss_1p08V_m20C | 0.45 V | 0.55 V | 0.62 V | 0.70 V | vcm_error_lsb |
 |---|---|---|---|---|---|
