@@ -32,7 +32,9 @@ tracking 0.47 mV; ss seed 13: 0 LSB, 0.33 mV), but signoff voided both runs, bec
 output reports the first stop, and any ngspice error voids a run. Hiding that report would defeat the
 check, so the rerun was taken out again. The two seed runs stand in signoff/pending under
 offset_after_trim and offset_tracking, with the figures of the other 58, after these three
-attempts. Every other figure of the runs of b6db499 and d13f708 is the same to the printed digit.
+attempts. Every other figure of the runs of b6db499 and d13f708 was the same to the printed digit
+when their run folders were compared. The repository keeps neither folder, so nothing here can show
+that comparison again.
 
 Note that vcm_error, at about 0.1 mV, lies near the solver's own tolerance on a 0.5 V node (reltol
 1e-4 gives 50 uV), which is why a change of solver moved it by a third.
