@@ -81,12 +81,6 @@ sits on the plate and the switch gated by dac sits behind it, puts that charge o
 The rail lines only move once conv has risen, when the top plate floats and the gates are open, so
 nothing that follows dac touches a plate while it samples. This costs no device.
 
-We did not add a decoupling capacitor on vcm. It would take the 2 kohm source out of the fast loop,
-but each sample would then draw up to 2 pC from it and leave the pin tens of mV off its source,
-recovering through the same 2 kohm over many conversions, so the vcm_error row and a vcm shared by
-several channels would suffer. The gates met the loop without it, and no boosted gate drive was
-needed, so `make crossings` keeps its corners.
-
 The second is the loop's tail at 0.55 V, where both devices of a gate are weakest. Each gate was
 sized for 15 ns on its own plate, but the vcm source and the input source take about 11 ns of the
 loop as well. The gates are now twice as wide (a time constant near 7.5 ns at ss, sar10_core lists
@@ -97,6 +91,12 @@ and their buffers were kept. In the CI run's convert deck at ff_1p32V_85C, cut t
 the reset switch's gate is down 0.1 ns after top_rst falls, tgp reaches half supply 2.1 ns and tgn
 2.7 ns after it, and conv 3.4 ns after it (5.6 ns at ss), so the gates still open well after the top
 plate is free and the slices still switch only after the gates are open.
+
+We did not add a decoupling capacitor on vcm. It would take the 2 kohm source out of the fast loop,
+but each sample would then draw up to 2 pC from it and leave the pin tens of mV off its source,
+recovering through the same 2 kohm over many conversions, so the vcm_error row and a vcm shared by
+several channels would suffer. The gates met the loop without it, and no boosted gate drive was
+needed, so `make crossings` keeps its corners.
 
 | circuit, ss_1p08V_m20C | 0.45 V | 0.55 V | 0.62 V | 0.70 V | vcm_error_lsb |
 |---|---|---|---|---|---|
