@@ -93,8 +93,9 @@ the reset switch's gate is down 0.1 ns after top_rst falls, tgp reaches half sup
 plate is free and the slices still switch only after the gates are open.
 
 We did not add a decoupling capacitor on vcm. It would take the 2 kohm source out of the fast loop,
-but each sample would then draw up to 2 pC from it and leave the pin tens of mV off its source,
-recovering through the same 2 kohm over many conversions, so the vcm_error row and a vcm shared by
+but each sample would then draw up to 2 pC from it. On 100 pF that leaves the pin about 20 mV off
+its source, recovering through the same 2 kohm with 200 ns, the whole sampling window (an estimate,
+not simulated), so the vcm_error row and a vcm shared by
 several channels would suffer. The gates met the loop without it, and no boosted gate drive was
 needed, so `make crossings` keeps its corners.
 
