@@ -74,76 +74,49 @@ echo "vref_peak_ma = $&vref_peak_ma"
 * slice's shoot-through charge; off-state leakage counts in it too. A plate pushed below ground
 * takes current from ground through its NMOS switch as well, the other way, and is not counted.
 * Summed over the slices per conversion, the largest slice, and the largest current at any instant.
-let overlap_fc = 0
-* Off-state leakage through a slice reaches 13 nA at ff, 85 C, evenly over the conversion. Current
-* above 0.1 uA only flows while both switches of a slice conduct at an edge, so the sum above that
-* threshold is the overlap proper.
-let edge_threshold = 1e-7
-let overlap_edges_fc = 0
-let overlap_slice_fc = 0
-let overlap_peak = 0
-set overlap_slice = none
-* the MSB slice, its switches straight to vref and ground
-foreach slice xb9
-  let i_p = @n.xcore.xb9.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.b9))
-  let i_n = @n.xcore.xb9.xsn.nsg13_lv_nmos[ids]*(v(xcore.b9) gt 0)
-  let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
-  meas tran slice_charge integ both from=1250n to=4850n
-  let edge = both*(both gt edge_threshold)
-  meas tran slice_edge_charge integ edge from=1250n to=4850n
-  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
-  meas tran slice_peak max both from=1250n to=4850n
-  if slice_peak > overlap_peak
-    let overlap_peak = slice_peak
-  end
-  let slice_fc = slice_charge/3*1e15
-  let overlap_fc = overlap_fc + slice_fc
-  if slice_fc > overlap_slice_fc
-    let overlap_slice_fc = slice_fc
-    set overlap_slice = $slice
-  end
+
+* the MSB and trim slices, their switches straight to vref and ground
+let i_p = @n.xcore.xb9.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.b9))
+let i_n = @n.xcore.xb9.xsn.nsg13_lv_nmos[ids]*(v(xcore.b9) gt 0)
+let both_xb9 = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
+foreach k 6 5 4 3 2 1 0
+  let i_p = @n.xcore.xtrim{$k}.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.t{$k}))
+  let i_n = @n.xcore.xtrim{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.t{$k}) gt 0)
+  let both_xtrim{$k} = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
 end
+
 * bits 8 to 0, each through its series switches
 foreach k 8 7 6 5 4 3 2 1 0
-  set slice = xb{$k}
   let i_p = @n.xcore.xb{$k}.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.xb{$k}.psw))
   let i_n = @n.xcore.xb{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.xb{$k}.nsw) gt 0)
   let i_q = @n.xcore.xb{$k}.xsq.nsg13_lv_pmos[ids]*(v(xcore.xb{$k}.psw) gt v(xcore.b{$k}))
   let i_r = @n.xcore.xb{$k}.xsr.nsg13_lv_nmos[ids]*(v(xcore.b{$k}) gt v(xcore.xb{$k}.nsw))
   let i_p = (i_p lt i_q)*i_p + (i_p ge i_q)*i_q
   let i_n = (i_n lt i_r)*i_n + (i_n ge i_r)*i_r
-  let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
-  meas tran slice_charge integ both from=1250n to=4850n
-  let edge = both*(both gt edge_threshold)
-  meas tran slice_edge_charge integ edge from=1250n to=4850n
-  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
-  meas tran slice_peak max both from=1250n to=4850n
-  if slice_peak > overlap_peak
-    let overlap_peak = slice_peak
-  end
-  let slice_fc = slice_charge/3*1e15
-  let overlap_fc = overlap_fc + slice_fc
-  if slice_fc > overlap_slice_fc
-    let overlap_slice_fc = slice_fc
-    set overlap_slice = $slice
-  end
+  let both_xb{$k} = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
 end
-* trim slices, straight to vref and ground
-foreach k 6 5 4 3 2 1 0
-  set slice = xtrim{$k}
-  let i_p = @n.xcore.xtrim{$k}.xsp.nsg13_lv_pmos[ids]*(v(vref) gt v(xcore.t{$k}))
-  let i_n = @n.xcore.xtrim{$k}.xsn.nsg13_lv_nmos[ids]*(v(xcore.t{$k}) gt 0)
-  let both = (i_p lt i_n)*i_p + (i_p ge i_n)*i_n
+
+* Off-state leakage through a slice reaches 13 nA at ff, 85 C, evenly over the conversion. Current
+* above 0.1 uA only flows while both switches of a slice conduct at an edge, so the sum above that
+* threshold is the overlap proper.
+let edge_threshold = 1e-7
+let overlap_fc = 0
+let overlap_edges_fc = 0
+let overlap_slice_fc = 0
+let overlap_peak = 0
+set overlap_slice = none
+foreach slice xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0 xtrim6 xtrim5 xtrim4 xtrim3 xtrim2 xtrim1 xtrim0
+  let both = both_$slice
   meas tran slice_charge integ both from=1250n to=4850n
   let edge = both*(both gt edge_threshold)
   meas tran slice_edge_charge integ edge from=1250n to=4850n
-  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
   meas tran slice_peak max both from=1250n to=4850n
+  let slice_fc = slice_charge/3*1e15
+  let overlap_fc = overlap_fc + slice_fc
+  let overlap_edges_fc = overlap_edges_fc + slice_edge_charge/3*1e15
   if slice_peak > overlap_peak
     let overlap_peak = slice_peak
   end
-  let slice_fc = slice_charge/3*1e15
-  let overlap_fc = overlap_fc + slice_fc
   if slice_fc > overlap_slice_fc
     let overlap_slice_fc = slice_fc
     set overlap_slice = $slice
