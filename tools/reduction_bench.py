@@ -11,7 +11,6 @@ import run_log
 import simulation
 import trim_bench
 
-CONVERTER_ARRAY = "xcore.xarray"
 ALONE_ARRAY = "xarray"
 FREQUENCY_HZ = 1e6
 CODES = 1024
@@ -55,14 +54,14 @@ def run_deck(setup, path):
     """
     deck = simulation.bench_deck(setup, path, {"comparator_lsb": f".param comparator_lsb={comparator_lsb(setup):.6g}"})
     name = Path(path).stem
-    deck, reduced = array_reduction.reduced_deck(setup, deck, CONVERTER_ARRAY, name)
+    deck, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, name)
     return simulation.run_ngspice(reduced, name, deck)
 
 
 def convert(setup, inputs):
     """One conversion of each DC input in turn at trim code zero, on the reduced array."""
     deck = trim_bench.conversion_deck("conversion of given inputs", inputs, simulation.signoff_includes(setup))
-    deck, reduced = array_reduction.reduced_deck(setup, deck, CONVERTER_ARRAY, "convert_inputs")
+    deck, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, "convert_inputs")
     return simulation.run_ngspice(reduced, "convert_inputs", deck)
 
 
@@ -150,7 +149,7 @@ def conversion_figures(setup):
     """One conversion of each check input on the extracted array and on the reduced one."""
     deck = residues_deck(setup)
     extracted = simulation.run_ngspice(setup, "conversions_extracted", deck)
-    deck, reduced = array_reduction.reduced_deck(setup, deck, CONVERTER_ARRAY, "conversions")
+    deck, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, "conversions")
     reduced_output = simulation.run_ngspice(reduced, "conversions_reduced", deck)
 
     indices = range(len(CHECK_CODES))
@@ -180,10 +179,10 @@ def draw_figures(setup):
     _, capacitors, _ = array_reduction.extracted_array(setup)
     devices = array_reduction.drawn_devices(capacitors)
     full = simulation.run_ngspice(setup, "draws_extracted", array_reduction.draw_deck(
-        deck, CONVERTER_ARRAY, devices, DRAW_PROBES))
-    reduced_text, reduced = array_reduction.reduced_deck(setup, deck, CONVERTER_ARRAY, "draws")
+        deck, simulation.CORE_ARRAY, devices, DRAW_PROBES))
+    reduced_text, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, "draws")
     short = simulation.run_ngspice(reduced, "draws_reduced", array_reduction.draw_deck(
-        reduced_text, CONVERTER_ARRAY, [], DRAW_PROBES))
+        reduced_text, simulation.CORE_ARRAY, [], DRAW_PROBES))
     names = [probe.lower() for probe in DRAW_PROBES]
     one = array_reduction.printed(full, names)
     other = array_reduction.printed(short, names)

@@ -12,6 +12,9 @@ CORE_INSTANCE = """Xcore vin vref vcm vdda vssa smp top_rst cmp_clk cmp dac9 dac
 + trim_sign trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar10_core
 """
 
+# the capacitor array inside CORE_INSTANCE, which the benches reduce to its ports
+CORE_ARRAY = "xcore.xarray"
+
 
 class BenchError(RuntimeError):
     pass

@@ -140,7 +140,7 @@ def trimmed_conversions(setup, name, checks, figures):
     trim_indices = range(len(tester_inputs))
     deck = conversion_deck("conversions at trim code zero, then after trim", inputs,
                            simulation.signoff_includes(setup), pause_after=trim_indices[-1])
-    deck, reduced = array_reduction.reduced_deck(setup, deck, "xcore.xarray", name)
+    deck, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, name)
     run = PausedRun(reduced, name, deck)
     try:
         output = run.read_until(PAUSE_MARK)

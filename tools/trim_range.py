@@ -111,7 +111,7 @@ def run_readings(setup):
         if reduced is None:
             _, reduced = array_reduction.reduced_deck(
                 setup, simulation.bench_deck(setup, "bench/trim_range.spice", parameters),
-                "xcore.xarray", "trim_range")
+                simulation.CORE_ARRAY, "trim_range")
         deck = simulation.bench_deck(reduced, "bench/trim_range.spice", parameters)
         output = simulation.run_ngspice(reduced, f"reading_{index}", deck)
         difference = simulation.parse_value(output, "difference_mv")
