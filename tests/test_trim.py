@@ -106,14 +106,51 @@ def test_spread_of_two_codes_passes_and_three_fails_at_either_input():
         trim.estimate_offset([310, 311], [311, 308])
 
 
-def test_inputs_apart_depends_on_which_input_is_upper():
-    # the upper input reads half a code high on average, so the window is 0.5 +- 2 codes
-    assert trim.estimate_offset([310], [312]) == pytest.approx(4.5)
+def test_step_allowance_follows_the_noise_of_a_mean():
+    # three standard deviations of the difference of two means of readings that toggle
+    assert trim.step_allowance(16, 16) == pytest.approx(3 * 0.5 * math.sqrt(2 / 16))
+    assert trim.step_allowance(1, 1) == pytest.approx(3 * 0.5 * math.sqrt(2))
+    assert trim.step_allowance(4, 16) == pytest.approx(3 * 0.5 * math.sqrt(1 / 4 + 1 / 16))
+
+
+def test_step_window_edges_at_sixteen_readings():
+    # 0 to 1 code, widened by 0.53 codes
+    trim.estimate_offset([310] * 16, [309] * 8 + [310] * 8)
+    trim.estimate_offset([310] * 16, [311] * 8 + [312] * 8)
+    with pytest.raises(trim.TesterDataError, match=r"differ by -0\.562"):
+        trim.estimate_offset([310] * 16, [309] * 9 + [310] * 7)
+    with pytest.raises(trim.TesterDataError, match=r"differ by \+1\.562"):
+        trim.estimate_offset([310] * 16, [311] * 7 + [312] * 9)
+
+
+def test_upper_input_reading_lower_is_refused():
+    # 16 readings of 311 at the lower input and 16 of 310 at the upper one
+    with pytest.raises(trim.TesterDataError, match=r"differ by -1\.000, outside -0\.53 to 1\.53"):
+        trim.estimate_offset([311] * 16, [310] * 16)
+    assert trim.estimate_offset([310] * 16, [311] * 16) == pytest.approx(4.0)
+
+
+def test_single_readings_take_the_wider_window():
     assert trim.estimate_offset([311], [310]) == pytest.approx(4.0)
-    with pytest.raises(trim.TesterDataError, match="further apart"):
-        trim.estimate_offset([312], [310])
-    with pytest.raises(trim.TesterDataError, match="further apart"):
-        trim.estimate_offset([310], [313])
+    assert trim.estimate_offset([310], [312]) == pytest.approx(4.5)
+    with pytest.raises(trim.TesterDataError, match="differ by -3.000"):
+        trim.estimate_offset([312], [309])
+
+
+def noisy_readings(offset, noise_lsb, repeats, generator):
+    return [(vin, math.floor(trim.CODES * vin + offset + generator.gauss(0, noise_lsb)))
+            for vin in trim.tester_inputs() for _ in range(repeats)]
+
+
+@pytest.mark.parametrize("noise_lsb", [0.1, 0.2, 0.3])
+def test_good_parts_across_a_whole_lsb_are_accepted(noise_lsb):
+    import random
+    generator = random.Random(20261225)
+    for tenth in range(-50, 51):
+        offset = tenth / 10 + generator.uniform(0, 0.1)
+        estimate, sign, steps = trim.procedure(noisy_readings(offset, noise_lsb, trim.REPEATS, generator))
+        applied = steps * trim.TRIM_STEP_LSB * (1 if sign == 0 else -1)
+        assert abs(offset - applied) <= 0.25 + 4 * noise_lsb / math.sqrt(trim.REPEATS)
 
 
 # command line, with the case files
@@ -123,14 +160,14 @@ KNOWN_ANSWERS = {
     "trim_low_offset_noisy.csv": ("-5.3750", 1, 11),
     "trim_no_offset.csv": ("0.0000", 0, 0),
     "trim_full_reach.csv": ("63.5000", 0, 127),
-    "trim_upper_above.csv": ("4.5000", 0, 9),
 }
 
 REFUSED = {
     "trim_beyond_reach.csv": "beyond the trim reach",
     "trim_flipped_bit.csv": "lower input span 302 to 310",
-    "trim_inputs_apart.csv": "further apart",
-    "trim_upper_below.csv": "further apart",
+    "trim_inputs_apart.csv": "differ by +3.000",
+    "trim_upper_below.csv": "differ by -2.000",
+    "trim_upper_above.csv": "differ by +2.000, outside -0.75 to 1.75",
     "trim_one_input.csv": "no readings at the upper input",
     "trim_header_only.csv": "no readings after the header line",
     "trim_no_header.csv": "line 1: header is not vin_v,code",
@@ -161,8 +198,16 @@ def test_case_file_refused(name):
     assert REFUSED[name] in result.stderr
 
 
+def test_contradicting_readings_file_is_refused():
+    result = run_tool(CASES / "trim_upper_reads_lower.csv")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "differ by -1.000" in result.stderr and "0 to 1 code higher" in result.stderr
+
+
 def test_every_case_file_is_listed():
-    assert {path.name for path in CASES.glob("trim_*.csv")} == set(KNOWN_ANSWERS) | set(REFUSED)
+    listed = set(KNOWN_ANSWERS) | set(REFUSED) | {"trim_upper_reads_lower.csv"}
+    assert {path.name for path in CASES.glob("trim_*.csv")} == listed
 
 
 def test_default_repeat_count_is_the_production_one():

@@ -206,14 +206,14 @@ def test_trim_bench_refuses_codes_that_disagree(monkeypatch, ideal_run):
     ideal_run(0.0)
     monkeypatch.setattr(IdealRun, "read_until",
                         lambda self, mark: f"msb_difference 100\n{result(0, 0)}\n{result(1, 310)}\n{result(2, 306)}\n{mark}")
-    with pytest.raises(trim_bench.trim.TesterDataError, match="further apart"):
+    with pytest.raises(trim_bench.trim.TesterDataError, match=r"differ by \+310\.000"):
         trim_bench.trim_figures(SETUP)
 
 
 def test_trim_bench_tells_the_procedure_which_code_came_from_which_input(monkeypatch, ideal_run):
-    # the upper input may read 1.5 codes above the lower one, never 1.5 below it
+    # one reading an input: the upper input may read 3 codes above the lower one, never 3 below it
     ideal_run(0.0)
     monkeypatch.setattr(IdealRun, "read_until",
-                        lambda self, mark: f"msb_difference 100\n{result(0, 306)}\n{result(1, 308)}\n{mark}")
+                        lambda self, mark: f"msb_difference 100\n{result(0, 306)}\n{result(1, 309)}\n{mark}")
     figures = trim_bench.trim_figures(SETUP)
-    assert (figures["trim_sign"], figures["trim_code"]) == (0, 1)
+    assert (figures["trim_sign"], figures["trim_code"]) == (0, 2)

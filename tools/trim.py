@@ -21,6 +21,11 @@ HEADER = ["vin_v", "code"]
 INPUT_TOLERANCE_LSB = 0.05
 SPREAD_MAX_CODES = 2
 
+# The mean code at the upper input must sit 0 to 1 code above the lower one, give or take this
+# many standard deviations of the difference of the two means.
+STEP_RANGE_CODES = (0.0, 1.0)
+STEP_ALLOWANCE_SIGMAS = 3
+
 
 class TesterDataError(ValueError):
     pass
@@ -104,16 +109,25 @@ def estimate_offset(lower, upper, transition=TRANSITION, repeats=None):
     lower_mean = sum(lower) / len(lower)
     upper_mean = sum(upper) / len(upper)
 
-    # The upper input sits half an LSB above the lower one, so its mean code should be about
-    # half a code higher. Noise is allowed the same 2 codes either way as within one input.
+    # Half an LSB apart, a noise-free part reads the same code at both inputs or the next one up,
+    # so the step between the means lies in 0 to 1 whatever the offset. A reading that toggles
+    # between two codes has at most 0.5 LSB rms, which sets the allowance for means of n readings.
     step = upper_mean - lower_mean
-    if abs(step - 0.5) > SPREAD_MAX_CODES:
+    allowance = step_allowance(len(lower), len(upper))
+    low, high = STEP_RANGE_CODES
+    if not low - allowance <= step <= high + allowance:
         raise TesterDataError(
-            f"mean codes {lower_mean:.3f} (lower input) and {upper_mean:.3f} (upper input) "
-            f"are further apart than half an LSB and noise allow"
+            f"mean codes {lower_mean:.3f} (lower input) and {upper_mean:.3f} (upper input) differ by "
+            f"{step:+.3f}, outside {low - allowance:.2f} to {high + allowance:.2f}: the upper input is half "
+            f"an LSB above the lower one, so its mean must read 0 to 1 code higher, give or take noise"
         )
 
     return (lower_mean + upper_mean) / 2 - transition + 0.5
+
+
+def step_allowance(lower_count, upper_count):
+    """Allowance in codes on the step between the two mean codes, for these reading counts."""
+    return STEP_ALLOWANCE_SIGMAS * 0.5 * math.sqrt(1 / lower_count + 1 / upper_count)
 
 
 def trim_code(offset):

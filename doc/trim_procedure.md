@@ -83,10 +83,28 @@ model_dynamic takes from the schematic comparator in the CI run of a2a2f09. An L
 level the readings take two adjacent codes, sometimes three. Four codes (a spread of 3) need two
 noise samples more than 2 LSB apart, above 5 sigma of their difference. We estimated, for 0.3 LSB
 rms, that noise alone does so in about 3 parts in 10^5 at 16 repeats, and the study below refused
-none of 10,000. We therefore allow a spread of 2 codes at one input. The mean code at the upper
-input should sit half a code above the lower one, and the same 2 codes are allowed either way (from
--1.5 to 2.5). A flipped bit 2 or higher in one reading fails the first check. A flipped bit 0 or 1
-can pass, but it moves o_est by at most 1/16 LSB at 16 repeats.
+none of 10,000. We therefore allow a spread of 2 codes at one input.
+
+The two inputs are half an LSB apart, so a noise-free part reads the same code at both or the next
+code up at the upper one: the step between the two mean codes is 0 or 1, whatever the offset. With
+noise the expected step moves with the fraction of the offset, from about 0.2 to 0.8 codes at
+0.2 LSB rms and 0.14 to 0.86 at 0.17 LSB rms, so a window centred on half a code would turn good
+parts away. We accept a step from 0 to 1 code, widened by three standard deviations of the
+difference of the two means. A reading that toggles between two codes has at most 0.5 LSB rms, so
+for n readings at each input the allowance is 3 x 0.5 x sqrt(2/n) codes:
+
+| readings an input | allowance (codes) | accepted step (codes) |
+|---|---|---|
+| 1 | 2.12 | -2.12 to 3.12 |
+| 8 | 0.75 | -0.75 to 1.75 |
+| 16 | 0.53 | -0.53 to 1.53 |
+
+Sixteen readings of 311 at the lower input and 16 of 310 at the upper one (a step of -1) are
+refused, because the upper input can't read lower. The trim bench's single noise-free reading of
+each input is accepted. tests/test_trim.py simulates good parts with a fixed seed, offsets across
+ten LSB in steps of about a tenth and 0.1 to 0.3 LSB rms of noise, and every one is accepted. A
+flipped bit 2 or higher in one reading fails the spread check. A flipped bit 0 or 1 can pass, but it
+moves o_est by at most 1/16 LSB at 16 repeats.
 
 trim.py exits with 1, prints its reason on stderr and prints nothing on stdout in these cases:
 
@@ -105,7 +123,7 @@ trim.py exits with 1, prints its reason on stderr and prints nothing on stdout i
 | an input with no readings | `no readings at the upper input` |
 | not exactly 16 readings at an input | `15 readings at the upper input, expected 16` |
 | spread over 2 codes at one input | `readings at the lower input span 302 to 310, ...` |
-| mean codes too far apart | `mean codes ... are further apart than half an LSB and noise allow` |
+| step between the mean codes outside 0 to 1 code and its allowance | `mean codes 311.000 (lower input) and 310.000 (upper input) differ by -1.000, outside -0.53 to 1.53: ...` |
 | offset beyond the trim reach | `offset of 64.50 LSB is beyond the trim reach of 63.5 LSB` |
 
 tests/test_trim.py checks every row, most of them with the case files in tests/cases/trim_*.csv.
