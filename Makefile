@@ -8,7 +8,11 @@
 #   make caparray                      type out spice/sar10_caparray.spice again
 #   make bench BENCH=convert CORNER=tt_1p20V_25C   one bench at one corner, while designing
 
-PYTHON ?= python3
+# The tests and the benches' Python import pytest and numpy, so both run from a virtual environment
+# of the build, whose bin comes first on PATH for signoff's command benches too.
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIG := signoff/sar10.toml
 ARRAY_CONFIG := signoff/sar10_array.toml
@@ -20,6 +24,10 @@ CORNER ?= tt_1p20V_25C
 
 all: cosim
 
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest==9.2.0 numpy==2.4.6
+
 include mk/cosim.mk
 include mk/layout.mk
 include mk/crossings.mk
@@ -27,10 +35,10 @@ include mk/model.mk
 include mk/logic.mk
 include mk/datasheet.mk
 
-convert: cosim layout
+convert: cosim layout $(VENV)/bin/python
 	$(PYTHON) tools/convert.py $(VIN)
 
-unit: cosim
+unit: cosim $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 # signoff compares the committed array with this fresh copy ([[rebuilt]] in signoff/sar10.toml).
@@ -38,7 +46,7 @@ build/caparray/sar10_caparray.spice: tools/write_caparray.py
 	mkdir -p build/caparray
 	$(PYTHON) tools/write_caparray.py $@
 
-signoff: cosim build/caparray/sar10_caparray.spice
+signoff: cosim build/caparray/sar10_caparray.spice $(VENV)/bin/python
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "CPU of each bench in this run, from the times its runs printed:"
@@ -51,7 +59,7 @@ test: unit kit-rules signoff
 caparray:
 	$(PYTHON) tools/write_caparray.py spice/sar10_caparray.spice
 
-bench: cosim layout
+bench: cosim layout $(VENV)/bin/python
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean: cosim-clean

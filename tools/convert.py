@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Convert DC inputs on the transistor-level converter at the typical corner and print the codes."""
 
-import argparse
 import re
 import subprocess
 import sys
+import time
 import tomllib
 
 from simulation import ROOT
@@ -13,6 +13,8 @@ from trim import ideal_code
 CORNER = "tt_1p20V_25C"
 VREF = 1.0
 MOST_INPUTS = 8
+USAGE = f"usage: convert.py VIN [VIN ...]   (1 to {MOST_INPUTS} input voltages, 0 to {VREF} V)"
+CODE_LINE = re.compile(r"^code_(\d+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def checked_inputs(values):
@@ -54,31 +56,55 @@ def write_configuration(folder, inputs):
     return configuration
 
 
+def arguments(argv):
+    """The input voltages; every argument is one, so -0.5 is an input out of range, not an option."""
+    if argv in (["-h"], ["--help"]):
+        print(__doc__ + "\n" + USAGE)
+        raise SystemExit(0)
+    return checked_inputs(argv)
+
+
+def landed_codes(folder):
+    """Codes printed so far in the bench's streamed log under folder, by conversion number."""
+    codes = {}
+    for log in folder.glob("**/command.log"):
+        codes.update((int(number), float(code)) for number, code in CODE_LINE.findall(log.read_text()))
+    return codes
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("vin", nargs="+", help="input voltages, 0 to 1 V")
-    args = parser.parse_args(argv)
-    inputs = checked_inputs(args.vin)
+    inputs = arguments(sys.argv[1:] if argv is None else argv)
 
     folder = ROOT / "build/convert"
     folder.mkdir(parents=True, exist_ok=True)
     configuration = write_configuration(folder, inputs)
-    print(f"convert.py: extracting the array and converting {len(inputs)} input(s) at {CORNER}, "
+    runs = folder / "run"
+    print(f"convert.py: extracting the array, then converting {len(inputs)} input(s) at {CORNER}, "
           "about 10 s of CPU a conversion", flush=True)
+    print(f"{'vin (V)':>9} {'code':>5} {'ideal':>5}", flush=True)
 
-    result = subprocess.run(
-        ["signoff", "sim", str(configuration.relative_to(ROOT)), "convert_inputs", "--corner", CORNER],
-        cwd=ROOT, capture_output=True, text=True,
+    process = subprocess.Popen(
+        ["signoff", "sim", str(configuration.relative_to(ROOT)), "convert_inputs", "--corner", CORNER,
+         "--out", str(runs.relative_to(ROOT))],
+        cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
-    codes = {int(k): float(v) for k, v in re.findall(r"\bcode_(\d+)=([-+0-9.eE]+)", result.stdout)}
-    if result.returncode != 0 or len(codes) != len(inputs):
-        print(result.stdout + result.stderr, file=sys.stderr)
-        print("convert.py: the simulation gave no code for every input", file=sys.stderr)
-        return 1
+    shown = 0
+    while True:
+        finished = process.poll() is not None
+        codes = landed_codes(runs)
+        while shown < len(inputs) and shown + 1 in codes:
+            level = inputs[shown]
+            print(f"{level:9.4f} {int(codes[shown + 1]):5d} {ideal_code(level, VREF):5d}", flush=True)
+            shown += 1
+        if finished:
+            break
+        time.sleep(1)
 
-    print(f"{'vin (V)':>9} {'code':>5} {'ideal':>5}")
-    for index, level in enumerate(inputs, 1):
-        print(f"{level:9.4f} {int(codes[index]):5d} {ideal_code(level, VREF):5d}")
+    transcript = process.stdout.read()
+    if process.returncode != 0 or shown != len(inputs):
+        print(transcript, file=sys.stderr)
+        print(f"convert.py: the simulation gave {shown} of {len(inputs)} codes; logs in {runs}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -27,6 +27,8 @@ INL_LIMIT_LSB = 1.0
 OFFSET_LIMIT_LSB = 1.0
 OFFSET_STRETCH_LSB = 0.5
 HALF_LSB_MV = 0.42
+DECISION_LIMIT_NS = 20
+DECISION_BUDGET_NS = 10
 
 
 class PlotError(RuntimeError):
@@ -196,12 +198,19 @@ def decision_time(sweep, out, run):
     axis.annotate(f"{HALF_LSB_MV} mV, half an LSB\nat the comparator (row 6)", (HALF_LSB_MV, 0.5),
                   xycoords=("data", "axes fraction"), xytext=(4, 0), textcoords="offset points",
                   fontsize=7, color="0.3", va="center")
+    axis.axhline(DECISION_LIMIT_NS, color="tab:red", lw=0.9)
+    axis.annotate(f"row 6 limit, {DECISION_LIMIT_NS} ns", (1, DECISION_LIMIT_NS), xycoords=("axes fraction", "data"),
+                  xytext=(-4, -3), textcoords="offset points", ha="right", va="top", fontsize=7, color="tab:red")
+    axis.axhline(DECISION_BUDGET_NS, color="0.5", lw=0.7, ls=":")
+    axis.annotate(f"budget at ss, {DECISION_BUDGET_NS} ns", (1, DECISION_BUDGET_NS), xycoords=("axes fraction", "data"),
+                  xytext=(-4, -3), textcoords="offset points", ha="right", va="top", fontsize=7, color="0.3")
+    axis.set_ylim(0, DECISION_LIMIT_NS * 1.1)
     axis.set_xlabel("overdrive at the comparator (mV)")
     axis.set_ylabel("clock edge to cmp (ns)")
     axis.set_title("Schematic comparator with its load: decision time against overdrive", fontsize=9)
     axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2), frameon=False)
     axis.grid(True, lw=0.3, which="both")
-    save(figure, out / "decision_time.png", run)
+    save(figure, out / "decision_time.png", f"overdrive sweep of comparator_delay by make datasheet-plots, {run}")
 
 
 def main(argv=None):

@@ -59,10 +59,25 @@ def run_deck(setup, path):
 
 
 def convert(setup, inputs):
-    """One conversion of each DC input in turn at trim code zero, on the reduced array."""
-    deck = trim_bench.conversion_deck("conversion of given inputs", inputs, simulation.signoff_includes(setup))
+    """One conversion of each DC input in turn at trim code zero, on the reduced array.
+
+    The run pauses after each conversion, so each code is printed as soon as it lands.
+    """
+    deck = trim_bench.conversion_deck("conversion of given inputs", inputs, simulation.signoff_includes(setup),
+                                      pause_after=0)
     deck, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, "convert_inputs")
-    return simulation.run_ngspice(reduced, "convert_inputs", deck)
+    run = simulation.PausedRun(reduced, "convert_inputs", deck)
+    try:
+        output = run.read_until(trim_bench.PAUSE_MARK)
+        print(output, end="", flush=True)
+        for index in range(1, len(inputs)):
+            commands = ["delete all"]
+            if index < len(inputs) - 1:
+                commands.append(f"stop when time > {trim_bench.read_time_ns(index) + 10}n")
+            commands += ["resume", *trim_bench.result_lines([index])]
+            print(run.send(commands, "conversion read"), end="", flush=True)
+    finally:
+        run.close()
 
 
 def ac_deck(setup, ports):
@@ -208,7 +223,7 @@ def main(argv):
         if argv[1:2] == ["run"] and len(argv) == 3:
             print(run_deck(simulation.environment(), argv[2]))
         elif argv[1:2] == ["convert"] and len(argv) > 2:
-            print(convert(simulation.environment(), [float(level) for level in argv[2:]]))
+            convert(simulation.environment(), [float(level) for level in argv[2:]])
         elif argv[1:] == ["check"]:
             run_log.print_figures(check(simulation.environment()))
         else:
