@@ -6,8 +6,9 @@ table keeps each finding, its fix and the bench or test that covers it. R1 to R9
 review, C1 to C3 from a second reading of the plan and the specification, R10 to R17 from the review
 of the first transistor build, R18 to R22 from the review of the plan for the drawn array, the
 model and the trim procedure, R23 to R32 from the review of the converter as built, R33 to R36
-from the review of the plan for the reduced array and the sampling repair, and R37 and R38 from the
-runs of that repair. Severity is high where
+from the review of the plan for the reduced array and the sampling repair, R37 and R38 from the
+runs of that repair, R39 to R43 from the review of the sampling repair and the reduced array, and
+R44 and R45 from the review of the plan for the comparator and the drawn reset pair. Severity is high where
 a binding row would fail, medium where a row could pass without holding, and low otherwise.
 
 .. list-table::
@@ -87,7 +88,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - The whole-converter runs need about 2.2 CPU hours, and extracting the array may cost as much
        again.
      - medium
-     - A conversion count per trim seed (5 in the first plan, 7 as built, R18) and a CPU table per bench.
+     - A conversion count per trim seed (5 in the first plan, 6 as built once the first conversion
+       counts, R18) and a CPU table per bench.
      - The README's CPU table gives every bench's share of the CI run. The array is drawn and
        extracted (R19), and every whole-converter bench runs on it reduced to its ports (R27).
    * - C1
@@ -156,9 +158,8 @@ a binding row would fail, medium where a row could pass without holding, and low
      - medium
      - The vcm error at the sampling instant is printed and held within 0.1 LSB. Crosstalk through a
        shared vcm waits for the second channel.
-     - convert at every corner, project row vcm_error, open at ss with the extracted array
-       (0.114 LSB in the CI run of 0437df6, signoff/pending and
-       doc/notes/sampling-loop-extracted.md)
+     - convert at every corner, project row vcm_error, met at every corner since the sampling repair
+       (0.087 LSB at ss in the CI run of a2a2f09; doc/notes/sampling-loop-extracted.md)
    * - R15
      - The reset gate is not boosted during the first reset after power-up, so the first conversion
        may start from a top plate that never reached vcm at ss, -20 C.
@@ -185,8 +186,9 @@ a binding row would fail, medium where a row could pass without holding, and low
      - high
      - The budget is counted in conversions for the whole of .ci/run. The production trim reads two
        inputs (6 conversions a seed with the checks).
-     - the README's CPU table. The trim bench takes 7 conversions a seed, one more than planned,
-       because the first conversion after reset is discarded (doc/notes/trim-first-conversion.md).
+     - the README's CPU table. The trim bench takes 6 conversions a seed and dc_trimmed 18, the first
+       conversion after reset counted since first_conversion_residue holds it within 0.1 LSB
+       (doc/notes/trim-first-conversion.md).
    * - R19
      - signoff extracts the drawn array in each configuration and again under the layout fault, and
        the manual's 2 to 3 minutes for 256 MIM units would make that 19 to 29 minutes each.
@@ -335,3 +337,61 @@ a binding row would fail, medium where a row could pass without holding, and low
      - low
      - The row counts only the current above 0.1 uA, which flows only while both switches conduct.
      - power (overlap_fc and overlap_edges_fc, row vref_overlap) at every corner
+   * - R39
+     - Where the MSB is cleared and bit 8 set on one edge, b8 fell to -0.333 V at ff (-0.306 V at
+       ss), with 1.641 V from gate to drain on the bit 8 series NMOS and 1.646 V of reverse bias on
+       its PMOS n-well junctions. b9 falls through its fast NMOS while b8's switches are mid-swing,
+       and the drawn array couples 583 fF from b9 to b8. No row looked at a plate's lower side or at
+       a slice's voltages.
+     - high
+     - A plate that is set reaches its rail before the plate that is cleared leaves its own. convert
+       prints every plate's lowest and highest voltage and the largest voltage across any device of
+       the slices and the sampling driver.
+     - convert at every corner, project rows bottom_plate_min and slice_stress
+       (doc/notes/bottom-plate-excursions.md)
+   * - R40
+     - The comparator's kick depends on the code and flips codes: at ff 0.55 V (ideal 563) read 562,
+       and 1 ns into the evaluation the kick was +0.22 LSB at code 51 and +0.76 LSB at code 972. The
+       model held no kick, and convert read it at 2 ns, after the latch had partly regenerated.
+     - medium
+     - Transition levels are measured on transistors at a low, a middle and a high code and set
+       against the model's, which carries the kick that is left.
+     - transitions (project row transitions_agreement) at every corner
+       (doc/notes/comparator-kick-transitions.md)
+   * - R41
+     - tools/trim.py accepted 16 readings of 311 at the lower input and 16 of 310 at the upper one,
+       with an allowance of 2 codes either way that fits one reading, not a mean of 16.
+     - medium
+     - The allowance on the step between the two mean codes follows the noise of a mean.
+     - tests/test_trim.py, with that file refused (doc/notes/trim-contradicting-readings.md)
+   * - R42
+     - The pending list and the README gave the skew of the slice's gate as what keeps its two
+       switches apart, but one gate drives both, so there is no skew. The 2.4 to 3.4 pC per edge
+       that R25 counted is the plate's whole extracted load.
+     - low
+     - vref_overlap within 10 fC a conversion stands in place of a break-before-make circuit, and the
+       pending row goes. The plate's capacitance holds its voltage, so the switch being turned off
+       carries microamps.
+     - power (row vref_overlap) at every corner (doc/notes/reference-switch-overlap.md)
+   * - R43
+     - The sampling loop has little margin: 20.7 ns against 20 ns at ss, and memory_lsb 0.058 of
+       its 0.1 LSB. At the start of sampling the rail lines release about 0.5 ns after the
+       transmission gates conduct.
+     - low
+     - Left for a later sizing.
+     - convert (row history) at every corner
+   * - R44
+     - A reading check centred on a half-code step turns good parts away, because half an LSB apart
+       a good part's expected step runs from about 0.2 to 0.8 codes with the offset's fraction.
+     - high
+     - A step from 0 to 1 code is accepted, widened by three standard deviations of the difference
+       of the two means (3 x 0.5 x sqrt(2/n) codes).
+     - tests/test_trim.py: the R41 file refused, good parts across ten LSB of offset with 0.1 to 0.3
+       LSB rms of noise accepted, one reading an input accepted (doc/trim_procedure.md)
+   * - R45
+     - Cutting the comparator's noise from 0.27 to 0.2 LSB at ff with a wider input pair makes it
+       kick harder, past the 1 LSB of systematic offset at trim zero.
+     - high
+     - Noise, kick, offset and decision time are sized in one step before the comparator is drawn
+       (doc/notes/comparator-noise-and-kick.md).
+     - comparator_noise, model_dynamic (project row enob_aim) and transitions at every corner

@@ -114,8 +114,11 @@ figures.
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45
-(with vlnggen), Verilator, Icarus Verilog, KLayout's Python module in $PYTHON_EXE, GNU make, patch
-and Python 3.11 with pytest and numpy. The IHP SG13G2 kit is read from $PDK_ROOT. Two commands do all set-up:
+(with vlnggen), Verilator, Icarus Verilog, OpenROAD (openroad) and Yosys, the OpenROAD flow scripts
+in $FLOW_HOME, KLayout's Python module in $PYTHON_EXE, GNU make, patch, and Python 3.11 with its
+venv module (Debian's python3-venv). The IHP SG13G2 kit is read from $PDK_ROOT. make builds a
+virtual environment of its own in build/venv with pytest and numpy from PyPI, and puts it first on
+PATH for the benches, so the machine's python3 needs neither. Two commands do all set-up:
 
 ```
 make convert VIN="0.05 0.5 0.95"    # converts these inputs on transistors at tt_1p20V_25C, prints the codes
@@ -123,8 +126,9 @@ make test                           # unit tests (pytest), then signoff run on b
 ```
 
 `make convert` builds the logic library and draws the array, converts one to eight DC inputs in one
-transient run at trim code zero with the array extracted and reduced to its ports, and prints each input, its code and the
-ideal code floor(1024 vin / vref). An input outside 0 to 1 V, or one that is not a number, stops it
+transient run at trim code zero with the array extracted and reduced to its ports, and prints each
+input, its code and the ideal code floor(1024 vin / vref), held to 1023 at full scale, as each
+conversion lands. An input outside 0 to 1 V (such as -5e-1), or one that is not a number, stops it
 with an error before any simulation. `make test` runs `signoff run signoff/sar10_array.toml` (the
 drawn array alone) and `signoff run signoff/sar10.toml` (the converter); .ci/run installs what it
 needs and calls it.
@@ -161,9 +165,11 @@ specification's ranges, outside CI, written to doc/crossings.md).
 
 ## Known limits of this build
 
-- The reference and ground switches of a slice share one gate, and its skew alone keeps them from
-  conducting together. The power bench holds the charge they pass at the edges within 10 fC a
-  conversion (row vref_overlap), but no break-before-make is built (signoff/pending,
+- One gate drives both the reference and the ground switch of a slice (dacb, or pg in a trim slice),
+  so there is no skew between them and no break-before-make. While the gate swings both conduct for
+  tens of picoseconds, but the plate's capacitance holds its voltage, so the switch being turned off
+  carries only microamps (0.34 fC at the bit 9 edge at ff). The power bench holds the charge passed
+  from vref to ground within 10 fC a conversion at every corner (row vref_overlap,
   doc/notes/reference-switch-overlap.md).
 - The memory of the previous code is held on four inputs between 0.45 and 0.70 V, each after three
   codes, not on every input and code (doc/notes/sampling-memory.md).

@@ -253,7 +253,6 @@ run's folders and from an overdrive sweep of comparator_delay at each corner
 
 Not run: any block other than the array drawn or extracted, the kit's density and antenna rules on
 the array, a transient noise simulation of the converter (the model carries the noise), the second
-channel and its crosstalk through a shared vcm, a break-before-make circuit in the slices
-(signoff/pending), and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md).
+channel and its crosstalk through a shared vcm, and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md).
 `make crossings` last ran on commit 76b643b, before this build's trim, model and logic work and the
 resized sampling gates and switch stacks, and its report is doc/crossings.md.

@@ -130,9 +130,14 @@ at trim code 127, so every trim slice switches too, and its row vref_overlap hol
 passes while both switches of a slice conduct within 10 fC a conversion at every corner. At ff,
 85 C the whole sum (overlap_fc) is 35 fC, but nearly all of it is off-state leakage of up to 13 nA
 a slice, spread evenly over the conversion. The row therefore counts only current above 0.1 uA
-(overlap_edges_fc), which flows only at an edge. A break-before-make built in something the slices
-share, such as a dac_p and dac_n per bit from the logic, would change the logic's timing and is not
-built (signoff/pending, break_before_make).
+(overlap_edges_fc), which flows only at an edge.
+
+No skew keeps the two switches apart, because one gate (dacb, or pg in a trim slice) drives both.
+What limits the current is the plate. Its capacitance holds its voltage through the few tens of
+picoseconds in which both switches conduct, so the switch being turned off carries only microamps
+(0.34 fC at the bit 9 edge at ff, under 0.03 fC at the others). The plan therefore holds the
+overlap within vref_overlap's 10 fC a conversion in place of a break-before-make circuit, and the
+pending list no longer carries one.
 
 The figures above are from the circuit of commit 6dc0f76. Since then each bit 8 to 0 slice has its
 series switch on the plate side (doc/notes/sampling-memory.md), the measurement follows the new
