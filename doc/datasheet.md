@@ -77,7 +77,7 @@ netlist; "model" the real-number model with its parameters from block runs at th
 
 | row (limit) | source | tt | ss | ff |
 |---|---|---|---|---|
-| converts_typical, converts_every_corner: largest code error, 20 DC inputs, trim zero (2 LSB) | transistors | 1 | 1 | 1 |
+| converts_typical, converts_every_corner: largest code error, 20 conversions of nine DC levels, trim zero (2 LSB) | transistors | 1 | 1 | 1 |
 | row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 1 | 1 |
 | model_agreement: largest code difference, model against transistors, the same 16 inputs (1 LSB) | model and transistors | 1 | 1 | 1 |
 | row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.61 | 1.62 | 1.66 |
@@ -127,8 +127,8 @@ then. It acts as a small gain error, which no row holds and the model leaves out
 No schematic-array figures of this build exist, because every whole-converter bench takes the
 extracted array. The reduction is exact to the printed digits of the array_reduction rows, and the
 conversions on the extracted array itself differ only by its own rshunt leak, which grows to about
-0.5 LSB by bit 0 (doc/notes/array-reduction.md). The first transistor build's schematic-array figures, for a different switch
-design, stand in the README for comparison.
+0.5 LSB by bit 0 (doc/notes/array-reduction.md). Of the first transistor build, which had the
+array on its schematic and a different switch design, the README keeps only the CPU row.
 
 ## Offset trim
 
