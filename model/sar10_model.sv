@@ -3,7 +3,9 @@
 // vcm and the array keeps its charge, so with bottom plates at V(i) the top plate sits at
 // vcm + sum C(i) (V(i) - V(i) at release) / C(top), plus the reset pair's systematic offset and a
 // kT/C draw. On each rising edge of cmp_clk (the falling edge of clk) cmp is set when ref - top
-// exceeds the comparator's offset plus a Gaussian noise draw, and it holds until the next one.
+// exceeds the comparator's offset and kick plus a Gaussian noise draw, and it holds until the next
+// one. The kick is the rise of top over ref while the comparator evaluates, which grows with the
+// share of the bit capacitance whose plates return through the vref switches.
 // The block figures come from the file named by +model_parameters=FILE, read at time zero.
 
 module sar10_model (
@@ -32,6 +34,8 @@ module sar10_model (
   real systematic_mv;
   real noise_uv;
   real sampling_noise_uv;
+  real kick_zero_mv;
+  real kick_slope_mv;
   longint unsigned state;
 
   // Top-plate state
@@ -61,6 +65,7 @@ module sar10_model (
     int index;
     bit seen[Plates];
     bit have_top, have_offset, have_systematic, have_noise, have_sampling_noise, have_seed;
+    bit have_kick_zero, have_kick_slope;
 
     if (!$value$plusargs("model_parameters=%s", path))
       $fatal(1, "sar10_model: no +model_parameters=FILE given");
@@ -93,6 +98,12 @@ module sar10_model (
       end else if (name == "sampling_noise_uv_rms") begin
         sampling_noise_uv = value;
         have_sampling_noise = 1'b1;
+      end else if (name == "kick_zero_mv") begin
+        kick_zero_mv = value;
+        have_kick_zero = 1'b1;
+      end else if (name == "kick_slope_mv") begin
+        kick_slope_mv = value;
+        have_kick_slope = 1'b1;
       end else if (name == "seed") begin
         state = longint'(value);
         have_seed = 1'b1;
@@ -104,7 +115,8 @@ module sar10_model (
 
     for (int index_check = 0; index_check < Plates; index_check++)
       if (!seen[index_check]) $fatal(1, "sar10_model: %s lacks a capacitance (plate %0d)", path, index_check);
-    if (!(have_top && have_offset && have_systematic && have_noise && have_sampling_noise && have_seed))
+    if (!(have_top && have_offset && have_systematic && have_noise && have_sampling_noise && have_seed
+          && have_kick_zero && have_kick_slope))
       $fatal(1, "sar10_model: %s lacks a block figure", path);
     if (top_ff <= 0.0 || noise_uv < 0.0 || sampling_noise_uv < 0.0)
       $fatal(1, "sar10_model: %s has a negative noise or C(top)", path);
@@ -172,10 +184,23 @@ module sar10_model (
     top_offset <= offset;
   end
 
+  // Comparator kick
+  function automatic real kick();
+    real on_vref;
+    real bits;
+    on_vref = 0.0;
+    bits = 0.0;
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      bits += capacitance_ff[Bits - 1 - bit_index];
+      if (dac[bit_index]) on_vref += capacitance_ff[Bits - 1 - bit_index];
+    end
+    return 1e-3 * (kick_zero_mv + kick_slope_mv * on_vref / bits);
+  endfunction
+
   // Comparator and SR latch
   always @(posedge cmp_clk) begin
     real difference;
-    difference = (top_rst ? vcm : reference) - top - 1e-3 * offset_mv;
+    difference = (top_rst ? vcm : reference) - top - kick() - 1e-3 * offset_mv;
     if (noise_uv > 0.0) difference += 1e-6 * noise_uv * gaussian();
     cmp <= difference >= 0.0;
   end

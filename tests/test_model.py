@@ -8,6 +8,7 @@ import pytest
 
 import linearity
 import model
+import transitions
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT = 3.2
@@ -68,6 +69,46 @@ def test_systematic_offset_acts_on_the_top_plate():
     assert model.convert(ideal(systematic_offset_mv=offset), centres([307]), noise=False) == [304]
 
 
+def transition(parameters, code):
+    convert = lambda level: model.convert(parameters, [level], noise=False)[0]
+    return transitions.find_transition(convert, code, 1 / 1024, 0.001)
+
+
+@pytest.mark.parametrize("kick_lsb", [0.5, -0.5])
+def test_kick_at_zero_share_shifts_every_transition(kick_lsb):
+    # the top plate rising more than ref reads as a lower input, so the transitions move up
+    parameters = ideal(kick_zero_mv=kick_lsb * lsb_at_comparator_mv(ideal()))
+    for code in (51, 563):
+        assert transition(parameters, code) == pytest.approx(code + kick_lsb, abs=0.002)
+
+
+@pytest.mark.parametrize("code", [51, 563, 972])
+def test_kick_slope_follows_the_share_on_vref(code):
+    # at T(code) the decision that counts has the dac at code, so code/1023 of the bit capacitance on vref
+    parameters = ideal(kick_slope_mv=lsb_at_comparator_mv(ideal()))
+    assert transition(parameters, code) == pytest.approx(code + code / 1023, abs=0.002)
+
+
+def test_kick_lowers_the_code():
+    parameters = ideal(kick_zero_mv=0.2 * lsb_at_comparator_mv(ideal()), kick_slope_mv=0.5 * lsb_at_comparator_mv(ideal()))
+    # 972 + 0.2 + 0.475 LSB is the transition, so 972.5 reads one code low and 972.8 does not
+    assert model.convert(parameters, [972.5 / 1024, 972.8 / 1024], noise=False) == [971, 972]
+
+
+def test_a_single_kick_figure_is_refused():
+    parameters = ideal()
+    del parameters["kick_slope_mv"]
+    with pytest.raises(model.ModelError, match="kick_slope_mv"):
+        model.parameter_text(parameters, noise=False, seed=1)
+
+
+def test_a_core_without_a_kick_gets_none():
+    parameters = ideal()
+    del parameters["kick_zero_mv"], parameters["kick_slope_mv"]
+    text = model.parameter_text(parameters, noise=False, seed=1)
+    assert "kick_zero_mv 0\n" in text and "kick_slope_mv 0\n" in text
+
+
 def test_noise_is_repeatable_and_follows_the_seed():
     parameters = ideal(noise_uv_rms=lsb_at_comparator_mv(ideal()) * 1e3)
     inputs = [307 / 1024] * 200
@@ -96,9 +137,10 @@ def test_missing_parameter_stops_the_model():
         model.convert(parameters, [0.5])
 
 
-def test_missing_line_in_the_file_stops_the_binary(tmp_path):
+@pytest.mark.parametrize("missing", ["c_t4_ff", "kick_zero_mv", "kick_slope_mv"])
+def test_missing_line_in_the_file_stops_the_binary(tmp_path, missing):
     text = model.parameter_text(ideal(), noise=False, seed=1)
-    (tmp_path / "model.par").write_text("\n".join(line for line in text.splitlines() if "c_t4_ff" not in line))
+    (tmp_path / "model.par").write_text("\n".join(line for line in text.splitlines() if missing not in line))
     (tmp_path / "inputs.txt").write_text("0.5\n")
     result = subprocess.run([str(model.BINARY), f"+model_parameters={tmp_path / 'model.par'}",
                              f"+inputs={tmp_path / 'inputs.txt'}"], capture_output=True, text=True)
@@ -145,3 +187,30 @@ def test_bench_outside_signoff_fails(bench):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert " = " not in result.stdout
+
+
+def kick_run(monkeypatch, output):
+    monkeypatch.setattr(model.simulation, "bench_deck", lambda setup, path: "deck")
+    monkeypatch.setattr(model.array_reduction, "reduced_deck", lambda setup, text, instance, name: (text, setup))
+    monkeypatch.setattr(model.simulation, "run_ngspice", lambda setup, name, text: output)
+    return model.kick_mv({})
+
+
+def test_kick_readings_are_read_by_name(monkeypatch):
+    assert kick_run(monkeypatch, "kick_high_mv = 0.7\nkick_low_mv = 0.1\n") == (0.1, 0.7)
+
+
+@pytest.mark.parametrize("output", ["kick_low_mv = 0.1\n", "kick_low_mv = 0.1\nkick_high_mv = nan\n", ""])
+def test_missing_or_garbled_kick_fails(monkeypatch, output):
+    with pytest.raises(model.ModelError):
+        kick_run(monkeypatch, output)
+
+
+def test_block_parameters_take_the_kick_slope_from_both_readings(monkeypatch):
+    readings = {name[2:-3]: value for name, value in ideal().items() if name.startswith("c_")}
+    monkeypatch.setattr(model, "core_readings", lambda setup: (0.0, readings))
+    monkeypatch.setattr(model, "comparator_offset_mv", lambda setup: 0.0)
+    monkeypatch.setattr(model, "kick_mv", lambda setup: (0.1, 0.7))
+    parameters = model.block_parameters({}, noise=False)
+    assert parameters["kick_zero_mv"] == pytest.approx(0.1)
+    assert parameters["kick_slope_mv"] == pytest.approx(0.6)

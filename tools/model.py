@@ -25,6 +25,11 @@ FIGURES = CAPACITANCES + [
     "sampling_noise_uv_rms",
 ]
 
+# the comparator's kick on top minus ref at a decision: zero plus slope times the share of the bit
+# capacitance on vref
+KICK = ["kick_zero_mv", "kick_slope_mv"]
+KICK_DECK = "bench/comparator_kick.spice"
+
 
 class ModelError(RuntimeError):
     pass
@@ -109,6 +114,20 @@ def core_readings(setup):
     return offset, readings
 
 
+def kick_mv(setup):
+    """The kick with every bit plate on ground and with every one on vref, in mV.
+
+    The deck runs the core on the array reduced to its ports.
+    """
+    try:
+        text = simulation.bench_deck(setup, KICK_DECK)
+        text, reduced = array_reduction.reduced_deck(setup, text, simulation.CORE_ARRAY, "model_kick")
+        output = simulation.run_ngspice(reduced, "model_kick", text)
+    except (simulation.BenchError, array_reduction.ReductionError) as error:
+        raise ModelError(str(error)) from None
+    return figure(output, "kick_low_mv", KICK_DECK), figure(output, "kick_high_mv", KICK_DECK)
+
+
 def comparator_offset_mv(setup):
     try:
         return comparator_offset.offset_mv(setup)
@@ -124,12 +143,12 @@ def temperature():
 
 
 def array_parameters(readings):
-    """The capacitances alone, with no offset or noise, as model_linearity needs them."""
+    """The capacitances alone, with no offset, kick or noise, as model_linearity needs them."""
     parameters = {f"c_{plate}_ff": readings[plate] for plate in array_dnl.PLATES}
     parameters["c_top_ff"] = readings["top"]
     parameters["c_array_ff"] = sum(readings[plate] for plate in array_dnl.BITS + ["bd"])
     parameters.update(comparator_offset_mv=0.0, systematic_offset_mv=0.0, noise_uv_rms=0.0,
-                      sampling_noise_uv_rms=0.0)
+                      sampling_noise_uv_rms=0.0, kick_zero_mv=0.0, kick_slope_mv=0.0)
     return parameters
 
 
@@ -142,6 +161,9 @@ def block_parameters(setup, noise=True):
     parameters = array_parameters(readings)
     parameters["systematic_offset_mv"] = offset
     parameters["comparator_offset_mv"] = comparator_offset_mv(setup)
+    low, high = kick_mv(setup)
+    parameters["kick_zero_mv"] = low
+    parameters["kick_slope_mv"] = high - low
     if not noise:
         return parameters
     parameters["noise_uv_rms"] = comparator_noise_uv(setup)
@@ -154,12 +176,20 @@ def block_parameters(setup, noise=True):
 
 
 def parameter_text(parameters, noise, seed):
+    """The model's parameter file.
+
+    A set with neither kick figure (an ideal core) gets a kick of zero, and one with a single
+    kick figure is refused.
+    """
     missing = [name for name in FIGURES if name not in parameters]
+    kicks = [name for name in KICK if name in parameters]
+    if kicks and len(kicks) < len(KICK):
+        missing += [name for name in KICK if name not in parameters]
     if missing:
         raise ModelError(f"model parameters lack {', '.join(missing)}")
     lines = ["# sar10_model parameters, written by tools/model.py"]
-    for name in FIGURES:
-        value = parameters[name]
+    for name in FIGURES + KICK:
+        value = parameters.get(name, 0.0)
         if name.endswith("uv_rms") and not noise:
             value = 0.0
         lines.append(f"{name} {value:.9g}")

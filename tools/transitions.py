@@ -177,6 +177,9 @@ def transition_figures(setup):
         raise BenchError(f"model: {error}") from None
     figures = compare(TRANSITION_CODES, transistors, models)
     figures["conversions"] = count
+    figures["kick_zero_mv"] = parameters["kick_zero_mv"]
+    figures["kick_slope_mv"] = parameters["kick_slope_mv"]
+    figures["lsb_at_comparator_mv"] = parameters["c_array_ff"] / parameters["c_top_ff"] * setup["vref"] / CODES * 1e3
     return figures
 
 
