@@ -152,18 +152,20 @@ def array_parameters(readings):
     return parameters
 
 
-def block_parameters(setup, noise=True):
+def block_parameters(setup, noise=True, kick=True):
     """Every block figure of the model at the bench's corner and seed.
 
-    With noise off, the comparator's noise run is left out and both noise figures are zero.
+    With noise off, the comparator's noise run is left out and both noise figures are zero. With
+    kick off, the kick's run of the whole core is left out and the kick is zero.
     """
     offset, readings = core_readings(setup)
     parameters = array_parameters(readings)
     parameters["systematic_offset_mv"] = offset
     parameters["comparator_offset_mv"] = comparator_offset_mv(setup)
-    low, high = kick_mv(setup)
-    parameters["kick_zero_mv"] = low
-    parameters["kick_slope_mv"] = high - low
+    if kick:
+        low, high = kick_mv(setup)
+        parameters["kick_zero_mv"] = low
+        parameters["kick_slope_mv"] = high - low
     if not noise:
         return parameters
     parameters["noise_uv_rms"] = comparator_noise_uv(setup)

@@ -69,7 +69,9 @@ def noise_seed():
 
 
 def dynamic_figures(setup):
-    parameters = model.block_parameters(setup)
+    # The kick is left out, because its block run needs the switch cells and this bench's netlist
+    # has none. To first order the kick is an offset and a gain error, which SINAD does not see.
+    parameters = model.block_parameters(setup, kick=False)
     vref = setup["vref"]
     amplitude = vref / 2 * 10 ** (AMPLITUDE_DBFS / 20)
     levels = spectrum.coherent_sine(RECORD, PERIODS, amplitude, vref / 2)

@@ -48,3 +48,64 @@ Every search took 18 conversions. The difference grows with the share on vref at
 kick does, and reaches 0.94 LSB at ff, so the transitions row failed at all three corners. Nearly all
 of the CPU is the paused transient, about 15 s a conversion with the reduction and the model's block
 runs shared out.
+
+## The kick in the model
+
+The model now decides each bit on ref minus top, less the comparator's offset and a kick:
+
+    kick = kick_zero + kick_slope * C(bit plates on vref) / C(all bit plates)
+
+The share is taken from the model's own capacitances b9 to b0 and the dac lines at that decision, so
+at T(k) it is close to k/1023. Because the share is nearly linear in the code, the kick is to first
+order an offset and a gain error. The parameters kick_zero_mv and kick_slope_mv come from a block run
+of the core at the bench's corner (`bench/comparator_kick.spice`, run by `model.block_parameters`).
+
+The block run holds the dac lines with sources in place of the logic and runs on the array reduced
+to its ports. It samples 0 V and keeps every bit line low, then samples vref and raises every bit
+line at the release, so in both cases the top plate sits at ref when the comparator is clocked, as
+it does at a transition. Each evaluation that is read follows another by 100 ns, as in a conversion,
+because the tail node keeps the state the last evaluation left. The kick is top minus ref averaged
+from the clock edge until the mean of the latch outputs reaches a quarter of vdd, less its value
+1 ns before the edge. Up to that point both outputs rise together and the differential input is
+integrated. Beyond it the cross-coupled pair regenerates, and what the inputs do then no longer
+changes the decision. An earlier version of the deck, read at a fixed 1 ns into the evaluation, gave
+0.11 and 0.67 mV at tt and 0.10 and 0.89 mV at ff, higher at the high code because it catches the
+peak of the difference. A fixed time also ignores the comparator's speed, and the window is nearly
+twice as long at ss.
+
+| corner | kick_zero | kick_slope | LSB at the comparator | window | CPU of the block run |
+|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.093 mV (0.11 LSB) | 0.417 mV (0.51 LSB) | 0.815 mV | 1.95 ns | 7.7 to 8.3 s |
+| ss_1p08V_m20C | 0.080 mV (0.10 LSB) | 0.237 mV (0.29 LSB) | 0.821 mV | 3.5 to 3.7 ns | 7.9 to 8.2 s |
+| ff_1p32V_85C | 0.134 mV (0.17 LSB) | 0.584 mV (0.72 LSB) | 0.807 mV | 1.9 ns | 9.0 s |
+
+The CPU figures include the run that reads the array's draws, and come from runs of the deck by hand
+on the same corners' netlists, so they are approximate.
+
+## After the model carried the kick
+
+Runs: `signoff sim signoff/sar10.toml transitions --corner CORNER` at commit 926eb23, schematic with
+the extracted array reduced, model with the kick from its block run at the same corner.
+
+| corner | T(51) transistors | model | difference | T(563) transistors | model | difference | T(972) transistors | model | difference | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 51.156 | 51.202 | -0.046 | 563.406 | 563.442 | -0.036 | 972.719 | 972.579 | +0.140 | 262 s |
+| ss_1p08V_m20C | 51.156 | 51.052 | +0.104 | 563.219 | 563.181 | +0.038 | 972.344 | 972.233 | +0.110 | 271 s |
+| ff_1p32V_85C | 51.156 | 51.255 | -0.099 | 563.594 | 563.599 | -0.005 | 972.906 | 972.817 | +0.089 | 242 s |
+
+The transistor transitions are the same as before to the last digit, as they must be with no noise.
+The largest difference is now 0.140 LSB at tt, 0.110 LSB at ss and 0.099 LSB at ff, so the
+transitions_agreement row holds at every corner. What is left, at most 0.14 LSB, has not been traced
+further.
+
+dc_trimmed at ff_1p32V_85C (`signoff sim signoff/sar10.toml dc_trimmed --corner ff_1p32V_85C` at
+commit 926eb23, schematic) gave error_max_lsb 1 and model_error_max_lsb 1 against a limit of 1, with
+trim sign 1 and code 1. Taking the model's codes again from the same run's block figures, without the
+kick 8 of the 16 inputs read one code above the transistors, and with it only 0.11 V does (112 on
+the model, 113 on transistors).
+
+model_dynamic leaves the kick out, because its netlist holds only the comparator, the reset pair and
+the array, and the kick's block run needs the switch cells. On the model with an ideal core, 200 uV
+rms of comparator noise and seed 1, SINAD was 59.18 dB without a kick, 59.48 dB with the ff kick and
+59.39 dB with three times the ff kick, which is the scatter of where the samples fall on the codes.
+model_linearity needs no kick, since its endpoint line takes out offset and gain.
