@@ -6,7 +6,7 @@ the evaluation the top plate rises a little more than ref. Plates on vref return
 pairs of about four times the NMOS pairs' resistance, so the kick grows with the share of the bit
 capacitance that sits on vref at the decision. A positive kick reads as a lower input, so every
 transition moves up, and the high codes move most. The note "Converter offset from the comparator's
-kick" covers the first cut and the switch sizing that cut it to its present size.
+kick" covers the first cut of the core and the switch sizing that brought the kick down.
 
 ## The transitions bench
 
@@ -26,7 +26,8 @@ the step lands 120 to 140 ns before the next sampling instant, inside the sampli
 starts at the ideal level, whose code tells on which side the transition lies. A bracket of 1 LSB on
 that side is checked by a second conversion (and doubled up to 8 LSB if it does not hold), then halved
 four times, so each transition takes six conversions and is known to 1/32 LSB. The transient has no
-noise, so the search is deterministic. A run that needs more than 36 conversions, a bracket that
+noise, so the search is deterministic. The first conversion, at the ideal T(51), is the first after
+reset, which the first_conversion_residue row holds within 0.1 LSB of later ones. A run that needs more than 36 conversions, a bracket that
 never closes or a missing result line fails the bench. The same searches run on the model with its
 noise off, to 0.001 LSB, with its parameters from the block runs at the bench's corner.
 
