@@ -99,11 +99,16 @@ The largest difference is now 0.140 LSB at tt, 0.110 LSB at ss and 0.099 LSB at 
 transitions_agreement row holds at every corner. What is left, at most 0.14 LSB, has not been traced
 further.
 
-dc_trimmed at ff_1p32V_85C (`signoff sim signoff/sar10.toml dc_trimmed --corner ff_1p32V_85C` at
-commit 926eb23, schematic) gave error_max_lsb 1 and model_error_max_lsb 1 against a limit of 1, with
-trim sign 1 and code 1. Taking the model's codes again from the same run's block figures, without the
-kick 8 of the 16 inputs read one code above the transistors, and with it only 0.11 V does (112 on
-the model, 113 on transistors).
+dc_trimmed holds its model_agreement row at both corners tried, with the model's codes taken again
+from the same run's block figures to see what the kick changed.
+
+| run (`signoff sim signoff/sar10.toml dc_trimmed`, schematic) | trim | error_max_lsb | model_error_max_lsb | inputs a code apart, without the kick | with the kick |
+|---|---|---|---|---|---|
+| ff_1p32V_85C, commit 926eb23 | sign 1, code 1 | 1 | 1 | 8 of 16 | 1 (0.11 V) |
+| tt_1p20V_25C, commit eeca309 | sign 0, code 0 | 1 | 1 | 6 of 16 | 1 (0.47 V) |
+
+A rerun of transitions at tt_1p20V_25C on commit eeca309 gave the same figures as above, in 246 s of
+CPU.
 
 model_dynamic leaves the kick out, because its netlist holds only the comparator, the reset pair and
 the array, and the kick's block run needs the switch cells. On the model with an ideal core, 200 uV
