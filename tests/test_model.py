@@ -102,11 +102,11 @@ def test_a_single_kick_figure_is_refused():
         model.parameter_text(parameters, noise=False, seed=1)
 
 
-def test_a_core_without_a_kick_gets_none():
+def test_a_core_without_a_kick_is_refused():
     parameters = ideal()
     del parameters["kick_zero_mv"], parameters["kick_slope_mv"]
-    text = model.parameter_text(parameters, noise=False, seed=1)
-    assert "kick_zero_mv 0\n" in text and "kick_slope_mv 0\n" in text
+    with pytest.raises(model.ModelError, match="kick_zero_mv, kick_slope_mv"):
+        model.parameter_text(parameters, noise=False, seed=1)
 
 
 def test_noise_is_repeatable_and_follows_the_seed():
@@ -214,16 +214,3 @@ def test_block_parameters_take_the_kick_slope_from_both_readings(monkeypatch):
     parameters = model.block_parameters({}, noise=False)
     assert parameters["kick_zero_mv"] == pytest.approx(0.1)
     assert parameters["kick_slope_mv"] == pytest.approx(0.6)
-
-
-def test_block_parameters_without_the_kick_skip_its_run(monkeypatch):
-    readings = {name[2:-3]: value for name, value in ideal().items() if name.startswith("c_")}
-    monkeypatch.setattr(model, "core_readings", lambda setup: (0.0, readings))
-    monkeypatch.setattr(model, "comparator_offset_mv", lambda setup: 0.0)
-
-    def no_run(setup):
-        raise AssertionError("the kick's block run was called")
-
-    monkeypatch.setattr(model, "kick_mv", no_run)
-    parameters = model.block_parameters({}, noise=False, kick=False)
-    assert parameters["kick_zero_mv"] == 0 and parameters["kick_slope_mv"] == 0

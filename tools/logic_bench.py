@@ -30,13 +30,13 @@ class BenchError(RuntimeError):
 
 
 def ideal_parameters():
-    """Exact binary weights, no offset and no noise, so every code is floor(1024 vin / vref)."""
+    """Exact binary weights, no offset, kick or noise, so every code is floor(1024 vin / vref)."""
     parameters = {f"c_b{bit}_ff": UNIT_FF * 2**bit for bit in range(10)}
     parameters["c_bd_ff"] = UNIT_FF
     parameters.update({f"c_t{bit}_ff": UNIT_FF / 2 * 2**bit for bit in range(7)})
     parameters["c_top_ff"] = UNIT_FF * (1024 + 63.5) + PARASITIC_FF
     parameters.update(comparator_offset_mv=0.0, systematic_offset_mv=0.0, noise_uv_rms=0.0,
-                      sampling_noise_uv_rms=0.0)
+                      sampling_noise_uv_rms=0.0, kick_zero_mv=0.0, kick_slope_mv=0.0)
     return parameters
 
 

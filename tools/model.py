@@ -152,20 +152,18 @@ def array_parameters(readings):
     return parameters
 
 
-def block_parameters(setup, noise=True, kick=True):
+def block_parameters(setup, noise=True):
     """Every block figure of the model at the bench's corner and seed.
 
-    With noise off, the comparator's noise run is left out and both noise figures are zero. With
-    kick off, the kick's run of the whole core is left out and the kick is zero.
+    With noise off, the comparator's noise run is left out and both noise figures are zero.
     """
     offset, readings = core_readings(setup)
     parameters = array_parameters(readings)
     parameters["systematic_offset_mv"] = offset
     parameters["comparator_offset_mv"] = comparator_offset_mv(setup)
-    if kick:
-        low, high = kick_mv(setup)
-        parameters["kick_zero_mv"] = low
-        parameters["kick_slope_mv"] = high - low
+    low, high = kick_mv(setup)
+    parameters["kick_zero_mv"] = low
+    parameters["kick_slope_mv"] = high - low
     if not noise:
         return parameters
     parameters["noise_uv_rms"] = comparator_noise_uv(setup)
@@ -178,20 +176,12 @@ def block_parameters(setup, noise=True, kick=True):
 
 
 def parameter_text(parameters, noise, seed):
-    """The model's parameter file.
-
-    A set with neither kick figure (an ideal core) gets a kick of zero, and one with a single
-    kick figure is refused.
-    """
-    missing = [name for name in FIGURES if name not in parameters]
-    kicks = [name for name in KICK if name in parameters]
-    if kicks and len(kicks) < len(KICK):
-        missing += [name for name in KICK if name not in parameters]
+    missing = [name for name in FIGURES + KICK if name not in parameters]
     if missing:
         raise ModelError(f"model parameters lack {', '.join(missing)}")
     lines = ["# sar10_model parameters, written by tools/model.py"]
     for name in FIGURES + KICK:
-        value = parameters.get(name, 0.0)
+        value = parameters[name]
         if name.endswith("uv_rms") and not noise:
             value = 0.0
         lines.append(f"{name} {value:.9g}")

@@ -69,9 +69,7 @@ def noise_seed():
 
 
 def dynamic_figures(setup):
-    # The kick is left out, because its block run needs the switch cells and this bench's netlist
-    # has none. To first order the kick is an offset and a gain error, which SINAD does not see.
-    parameters = model.block_parameters(setup, kick=False)
+    parameters = model.block_parameters(setup)
     vref = setup["vref"]
     amplitude = vref / 2 * 10 ** (AMPLITUDE_DBFS / 20)
     levels = spectrum.coherent_sine(RECORD, PERIODS, amplitude, vref / 2)
@@ -93,7 +91,7 @@ def dynamic_figures(setup):
     lsb_at_comparator_mv = parameters["c_array_ff"] / parameters["c_top_ff"] * vref / CODES * 1e3
     figures["lsb_at_comparator_mv"] = lsb_at_comparator_mv
     for name in ("comparator_offset_mv", "systematic_offset_mv", "noise_uv_rms", "sampling_noise_uv_rms",
-                 "c_top_ff", "c_array_ff"):
+                 "kick_zero_mv", "kick_slope_mv", "c_top_ff", "c_array_ff"):
         figures[name] = parameters[name]
     figures["noise_lsb_rms"] = parameters["noise_uv_rms"] / 1e3 / lsb_at_comparator_mv
     return figures
