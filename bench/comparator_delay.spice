@@ -55,6 +55,13 @@ meas tran charge integ vdd#branch from=100n to=300n
 let energy_fj = -charge*level/2*1e15
 echo "energy_fj = $&energy_fj"
 
+* supply charge of a conversion
+* Ten of the cycles above, plus the 200 ns of sampling, during which the comparator stays in
+* precharge and draws only its idle current, taken at the end of a precharge.
+meas tran idle_current avg vdd#branch from=140n to=149n
+let supply_charge_pc = -(charge/2*10 + idle_current*200n)*1e12
+echo "supply_charge_pc = $&supply_charge_pc"
+
 * run time for tools/cpu_table.py, elapsed seconds of this single-thread run
 rusage totalcputime
 .endc

@@ -3,19 +3,41 @@
 .subckt sar10_comparator inp inn clk cmp vdd vss
 
 * clock inverter
-Mclk_n clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ drives only the tail and reset gates, about 5 fF
+Mclk_n clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ tail, reset and neutralising load, about 25 fF
 Mclk_p clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u    $ turns the tail off within a few hundred ps
 
 * tail, on while clk is high
-* A weak, long tail sets the current instead of the pair, so the pair runs near weak inversion and
-* integrates less noise for the same swing. Integration then takes about 2 ns at tt (comparator_noise).
-Mtail tail clk_n vdd vdd sg13_lv_pmos w=1u l=0.8u  $ 5.3 ns decision at ss_1p08V_m20C against the 10 ns budget
+* The tail sets the current instead of the pair, so the pair runs near weak inversion, where its
+* noise follows the charge it integrates and not the current.
+Mtail tail clk_n vdd vdd sg13_lv_pmos w=1.5u l=0.8u  $ with the integrating capacitors, 9.0 ns decision at ss_1p08V_m20C
+* A trickle keeps the pair conducting through the precharge, so the tail sits about 0.15 V below its
+* evaluation level instead of 0.4 V, and less of its step reaches the inputs when the tail turns on.
+Mkeep tail vss vdd vdd sg13_lv_pmos w=0.3u l=8u  $ about 1 uA at tt, long so it stays small at ff
 
 * input pair
 * A PMOS pair keeps enough gate drive at ss, 1.08 V, -20 C with the inputs at 0.5 V.
 * The inn side wins when inp > inn, so out_b rising means cmp = 1.
-Min_a mid_a inp tail vdd sg13_lv_pmos w=24u l=0.3u ng=6  $ wide for noise, 7.2 um2 for about 1.2 mV of pair offset sigma
-Min_b mid_b inn tail vdd sg13_lv_pmos w=24u l=0.3u ng=6  $ same as min_a, both inputs see the same gate load
+Min_a drain_a inp tail vdd sg13_lv_pmos w=24u l=0.3u ng=6  $ wide for noise, 7.2 um2 for about 1.2 mV of pair offset sigma
+Min_b drain_b inn tail vdd sg13_lv_pmos w=24u l=0.3u ng=6  $ same as min_a, both inputs see the same gate load
+
+* cascodes
+* Each holds its pair drain near 0.4 V while the middle node integrates, so the pair's gate-drain
+* capacitance does not pull the inputs along with the middle nodes.
+Mcas_a mid_a vss drain_a vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ a third of the pair, little added noise or load
+Mcas_b mid_b vss drain_b vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ same as mcas_a
+
+* neutralising capacitors
+* clk_n falls by vdd as the tail rises, so each input gets back about the charge that the tail's
+* step puts on it through the pair. The residue left on the top plate otherwise returns through
+* the 100 ohm vref source for the plates on vref, and the kick would depend on the code.
+XCneut_a inp clk_n cap_cmim w=1.8u l=1.8u  $ 5.2 fF, between over-cancelling at ss and under-cancelling at ff
+XCneut_b inn clk_n cap_cmim w=1.8u l=1.8u  $ same as xcneut_a, so the step itself is common mode
+
+* integrating capacitors
+* More charge on the middle nodes lowers the noise of a pair in weak inversion. Integration then
+* lasts about 3.5 ns at ff_1p32V_85C and the decision 9 ns at ss_1p08V_m20C.
+Mint_a vdd mid_a vdd vdd sg13_lv_pmos w=4u l=1u  $ about 55 fF, inverted over the whole swing of mid_a
+Mint_b vdd mid_b vdd vdd sg13_lv_pmos w=4u l=1u  $ same as mint_a
 
 * cross-coupled pair
 Mcross_pa out_a out_b mid_a vdd sg13_lv_pmos w=2u l=0.2u         $ small gate load on the outputs, offset divided by the pair gain
@@ -24,7 +46,7 @@ Mcross_na out_a out_b vss vss sg13_lv_nmos w=2u l=0.4u ng=2      $ 0.8 um2 keeps
 Mcross_nb out_b out_a vss vss sg13_lv_nmos w=2u l=0.4u ng=2      $ same as mcross_na
 
 * precharge to ground while clk is low
-Mreset_ma mid_a clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ clears 40 fF well inside the 50 ns precharge
+Mreset_ma mid_a clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ clears 100 fF and the trickle well inside the 50 ns precharge
 Mreset_mb mid_b clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ same as mreset_ma
 Mreset_oa out_a clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ same as mreset_ma
 Mreset_ob out_b clk_n vss vss sg13_lv_nmos w=0.3u l=0.13u  $ same as mreset_ma
