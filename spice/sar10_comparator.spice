@@ -3,13 +3,13 @@
 .subckt sar10_comparator inp inn clk cmp vdd vss
 
 * clock inverter
-Mclk_n clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ tail, reset and neutralising load, about 25 fF
+Mclk_n clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ tail, reset and neutralising load, about 70 fF
 Mclk_p clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u    $ turns the tail off within a few hundred ps
 
 * tail, on while clk is high
 * The tail sets the current instead of the pair, so the pair runs near weak inversion, where its
 * noise follows the charge it integrates and not the current.
-Mtail tail clk_n vdd vdd sg13_lv_pmos w=1.5u l=0.8u  $ with the integrating capacitors, 9.0 ns decision at ss_1p08V_m20C
+Mtail tail clk_n vdd vdd sg13_lv_pmos w=1.5u l=0.8u  $ with the integrating capacitors, 9.1 ns decision at ss_1p08V_m20C
 * A trickle keeps the pair conducting through the precharge, so the tail sits about 0.15 V below its
 * evaluation level instead of 0.4 V, and less of its step reaches the inputs when the tail turns on.
 Mkeep tail vss vdd vdd sg13_lv_pmos w=0.3u l=8u  $ about 1 uA at tt, long so it stays small at ff
@@ -27,15 +27,17 @@ Mcas_a mid_a vss drain_a vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ a third of the pa
 Mcas_b mid_b vss drain_b vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ same as mcas_a
 
 * neutralising capacitors
-* clk_n falls by vdd as the tail rises, so each input gets back about the charge that the tail's
-* step puts on it through the pair. The residue left on the top plate otherwise returns through
-* the 100 ohm vref source for the plates on vref, and the kick would depend on the code.
-XCneut_a inp clk_n cap_cmim w=1.8u l=1.8u  $ 5.2 fF, between over-cancelling at ss and under-cancelling at ff
-XCneut_b inn clk_n cap_cmim w=1.8u l=1.8u  $ same as xcneut_a, so the step itself is common mode
+* clk_n falls by vdd as the tail rises, and each PMOS here loses its channel, so its input gets back
+* about the charge that the tail step puts on it through the pair. That charge would otherwise
+* return through the 100 ohm vref source on the plates at vref and make the kick depend on the code.
+* A MOS device follows the step over the corners, where a plain capacitor left 0.15 LSB at ff and
+* over-cancelled at ss.
+Mneut_a clk_n inp clk_n vdd sg13_lv_pmos w=3u l=0.5u  $ code-dependent kick within 0.05 LSB at all three corners
+Mneut_b clk_n inn clk_n vdd sg13_lv_pmos w=3u l=0.5u  $ same as mneut_a, so the step itself is common mode
 
 * integrating capacitors
 * More charge on the middle nodes lowers the noise of a pair in weak inversion. Integration then
-* lasts about 3.5 ns at ff_1p32V_85C and the decision 9 ns at ss_1p08V_m20C.
+* lasts about 3.6 ns at ff_1p32V_85C and the decision 9.1 ns at ss_1p08V_m20C.
 Mint_a vdd mid_a vdd vdd sg13_lv_pmos w=4u l=1u  $ about 55 fF, inverted over the whole swing of mid_a
 Mint_b vdd mid_b vdd vdd sg13_lv_pmos w=4u l=1u  $ same as mint_a
 
