@@ -1,13 +1,13 @@
 # Comparator noise and kick, sized together
 
 The comparator of cb6294f met its own rows but held the converter back in two ways. Its input noise
-(0.20 to 0.27 LSB rms at the comparator) kept the model's SINAD below 59.55 dB, an ENOB of 9.6, at
-tt and ff. And the common-mode charge it pulls from both inputs when it evaluates reached the top
-plate through the array and the plate switches, but reached ref straight from C(ref). The plates on
-vref return that charge through the PMOS series switches and the 100 ohm of the vref source, so the
-difference it left between top and ref grew with the number of bits at 1. At ff it flipped 0.55 V
-from 563 to 562. A wider input pair would have cut the noise but kicked harder, so the two were sized
-together.
+(0.20 to 0.27 LSB rms at the comparator) kept the model's SINAD at 58.4 to 59.5 dB, below the 59.55
+dB of an ENOB of 9.6. And the common-mode charge it pulls from both inputs when it evaluates reached
+the top plate through the array and the plate switches, but reached ref straight from C(ref). The
+plates on vref return that charge through the PMOS series switches and the 100 ohm of the vref
+source, so the difference it left between top and ref grew with the number of bits at 1. At ff it
+flipped 0.55 V from 563 to 562. A wider input pair would have cut the noise but kicked harder, so
+the two were sized together.
 
 ## What sets each figure
 
@@ -15,9 +15,9 @@ The pair runs near weak inversion, where its input noise follows the charge the 
 during integration and hardly the pair's width or current. Capacitance on the middle nodes therefore
 buys noise, and the tail current buys back the decision time.
 
-We measured the kick on the converter with a scratch deck of three conversions (0.05, 0.55 and
-0.95 V, the first three of convert), reading top minus ref 1 ns before the bit 0 evaluation and 1 ns
-into it. Most of the code-dependent part came from two pieces of charge. The first is the tail step.
+We measured the kick on the converter with a scratch deck of three conversions (0.05, 0.55 and 0.95
+V, the first three of convert), reading top minus ref 1 ns before the bit 0 evaluation and 1 ns into
+it. Most of the code-dependent part came from two pieces of charge. The first is the tail step.
 During precharge the tail node sank to about 0.5 V, and it rose by 0.4 V when the tail turned on,
 pushing both inputs up through the pair's gate capacitance. The second is the middle nodes rising
 during integration, which pulled the inputs along through the pair's gate-drain capacitance. On the
@@ -37,61 +37,68 @@ The switch widths in sar10_core are therefore unchanged.
 | Mtail | 1.5u by 0.8u, was 1u by 0.8u | keeps the ss decision near 9 ns with the added capacitance |
 | Mkeep | PMOS 0.3u by 8u, always on, about 1 uA at tt | the tail sits 0.15 V below its evaluation level during precharge instead of 0.4 V |
 | Mcas_a, Mcas_b | PMOS 8u by 0.13u, gate at vss | holds each pair drain near 0.4 V while the middle node integrates |
-| XCneut_a, XCneut_b | cap_cmim 1.8u by 1.8u, 5.2 fF, from clk_n to each input | clk_n falls by vdd as the tail rises and takes back most of the tail step's charge |
+| Mneut_a, Mneut_b | PMOS 3u by 0.5u, gate on the input, source and drain on clk_n | clk_n falls by vdd as the tail rises, the channel goes, and the input gets back the tail step's charge |
 
-The neutralising capacitors cannot track the tail step over the corners. The step is larger and
-faster at ff, so 5.2 fF leaves a residue at ff and over-cancels at ss. We chose the value between
-the two (4.1 fF gave 0.20 LSB at ff and 0.04 LSB at ss). A larger trickle (0.6u) moved the residue
-the other way at ss and raised the noise, so it was not kept.
+We first neutralised with a cap_cmim from clk_n to each input. A fixed capacitor can't follow the
+tail step over the corners. Per unit of charge the kick at 1 ns is about three times larger at ss
+than at ff, we think because the switches settle the plates more slowly there, while the step's
+charge is much smaller at ss. So 4.1 fF left 0.20 LSB at ff and 0.04 LSB at ss, and 5.2 fF left 0.15
+LSB at ff and over-cancelled to 0.12 LSB at ss. A larger trickle (0.6u) moved the residue the other
+way at ss and raised the noise. A PMOS device gives back the charge of its channel, which shrinks
+with the gate drive left at ss, so it follows the step. Fitting the two measured responses gave
+about 3u by 0.5u with no capacitor at all, and the scratch deck confirmed it at all three corners.
 
 ## Results
 
-Figures at cb6294f (before) and 5139cdc (after), schematic comparator with the reduced extracted
+Figures at cb6294f (before) and 28c37da (after), schematic comparator with the reduced extracted
 array, `signoff sim signoff/sar10.toml BENCH --corner CORNER` except where a scratch deck is named.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | comparator_noise, noise_uv_rms | 202.6 | 133.5 | 162.2 | 113.9 | 218.7 | 143.0 |
-| model_dynamic, noise_lsb_rms | 0.249 | 0.164 | 0.198 | 0.139 | 0.271 | 0.178 |
-| model_dynamic, sinad_db | 58.63 | 59.76 | 59.49 | 60.03 | 58.37 | 59.59 |
-| comparator_delay, decision_ns | 2.97 | 5.03 | 5.34 | 9.12 | 2.30 | 3.60 |
-| comparator_delay, supply_charge_pc | 1.83 | 3.75 | 1.34 | 2.69 | 2.60 | 5.15 |
-| kick at 1 ns, code 51 (LSB, scratch deck) | 0.141 | 0.016 | 0.099 | 0.035 | 0.123 | 0.016 |
-| kick at 1 ns, code 563 | 0.392 | 0.043 | 0.236 | 0.024 | 0.473 | 0.060 |
-| kick at 1 ns, code 972 | 0.765 | 0.098 | 0.426 | -0.087 | 1.045 | 0.169 |
-| code-dependent kick, lowest to highest | 0.62 | 0.08 | 0.33 | 0.12 | 0.92 | 0.15 |
-| convert, comparator_kick_lsb (at 2 ns) | | 0.043 | | 0.034 | 1.12 | 0.070 |
-| convert, error_max_lsb | | 0 | | 0 | 1 | 1 |
+| model_dynamic, noise_lsb_rms | 0.249 | 0.165 | 0.198 | 0.139 | 0.271 | 0.178 |
+| model_dynamic, sinad_db | 58.63 | 59.77 | 59.49 | 60.02 | 58.37 | 59.59 |
+| comparator_delay, decision_ns | 2.97 | 5.09 | 5.34 | 9.14 | 2.30 | 3.64 |
+| comparator_delay, supply_charge_pc | 1.83 | 3.83 | 1.34 | 2.71 | 2.60 | 5.31 |
+| kick at 1 ns, code 51 (LSB, scratch deck) | 0.141 | 0.023 | 0.099 | 0.048 | 0.123 | 0.058 |
+| kick at 1 ns, code 563 | 0.392 | 0.042 | 0.236 | 0.071 | 0.473 | 0.060 |
+| kick at 1 ns, code 972 | 0.765 | 0.072 | 0.426 | 0.028 | 1.045 | 0.081 |
+| code-dependent kick, lowest to highest | 0.62 | 0.049 | 0.33 | 0.043 | 0.92 | 0.023 |
+| convert, comparator_kick_lsb (at 2 ns) | | 0.041 | | 0.069 | 1.12 | 0.043 |
+| convert, error_max_lsb | | 0 | | 0 | 1 | 0 |
 | convert, memory_lsb | | 0.007 | | 0.059 | 0.039 | 0.039 |
 
-The codes of the scratch deck before were 50, 562 and 971 at ff and 50, 562 and 972 at tt; after they
-are 51, 563 and 972 at every corner but ff, where 0.55 V still reads 562 because top minus ref sits
-0.1 LSB below zero before the bit 0 decision, an offset that the trim removes. The supply charge is
-ten evaluations with their precharge plus the 200 ns of sampling at the idle current.
+Before, the scratch deck read 50, 562 and 972 at tt, and convert read the same inputs as 50, 562 and
+971 at ff. After, it reads 51, 563 and 972 at every corner, and convert reads all twenty inputs
+right at every corner. The supply charge is ten evaluations with their precharge plus the 200 ns of
+sampling at the idle current, about 1 uA at tt with the trickle.
 
-Other rows after the change, same commit: comparator_offset over 20 seeds 1.21 mV sigma at ss and
-1.30 mV at ff (1.66 mV before at ff); trim_range at ss covers 51.3 mV in steps of at most 0.59 LSB;
-power at tt 14.69 uW with vref_overlap 0.17 fC; convert's vcm_error at ss 0.093 LSB, up from 0.087
-in the last datasheet run.
+Other rows after the change: comparator_offset over 20 seeds has a sigma of 1.14 mV at ss and 1.16
+mV at ff (1.66 mV before at ff). trim_range at ss covers 51.2 mV in steps of at most 0.59 LSB. power
+at tt reads 14.77 uW against 12.74 uW before, with vref_overlap at 0.17 fC. convert's vcm_error at
+ss is 0.092 LSB, up from 0.087 in the last datasheet run. SINAD at ff clears its 59.55 dB by only
+0.04 dB, because integration there is half as long as at ss and more capacitance would take the ss
+decision past 10 ns.
 
 ## CPU
 
 | run | before | after |
 |---|---|---|
-| convert, ff_1p32V_85C | 285 s | 260 s |
-| convert, ss_1p08V_m20C | | 319 s |
-| convert, tt_1p20V_25C | | 273 s |
-| model_dynamic, each corner | 10 to 16 s | 12 s |
-| comparator_offset, 20 seeds | 2 to 4 s a seed | 2 to 5 s a seed |
-| scratch kick deck, three conversions | 47 to 69 s | 60 to 69 s |
+| convert, ff_1p32V_85C | 285 s | 256 s |
+| convert, ss_1p08V_m20C | | 293 s |
+| convert, tt_1p20V_25C | | 356 s |
+| power, tt_1p20V_25C | 84 s | 73 s |
+| trim_range, ss_1p08V_m20C | | 83 s |
+| model_dynamic, each corner | 10 to 16 s | 13 to 21 s |
+| comparator_offset, 20 seeds | 2 to 4 s a seed | 3 to 5 s a seed |
+| scratch kick deck, three conversions | 47 to 69 s | 55 to 70 s |
 
 ## What is left
 
-The code-dependent kick is 0.15 LSB at ff and 0.12 LSB at ss, over the 0.1 LSB aimed for. A
-neutralising charge that tracks the tail step over the corners (for example a PMOS device like the
-pair's in place of part of the capacitor) is the next lever, or local decoupling of vref, which
-would take the 100 ohm source out of the kick's path.
-
 The planted fault with the input pair at a tenth of its width no longer takes SINAD below 56 dB
-(58.07 dB at tt, 57.55 dB at ff), because the noise now follows the integrating capacitors and not
-the pair's width.
+(58.12 dB at tt, 57.92 dB at ff), because the noise now follows the integrating capacitors and
+hardly the pair's width. The pair at a tenth still raises the noise to 0.29 to 0.33 LSB rms.
+
+The 100 ohm of the vref source still carries the kick's charge on the plates at vref. The
+neutralising devices cancel it at the three corners, but local decoupling of vref would take the
+source out of the kick's path for any reference that is driven differently.
