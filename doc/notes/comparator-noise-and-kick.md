@@ -74,11 +74,13 @@ right at every corner. The supply charge is ten evaluations with their precharge
 sampling at the idle current, about 1 uA at tt with the trickle.
 
 Other rows after the change: comparator_offset over 20 seeds has a sigma of 1.14 mV at ss and 1.16
-mV at ff (1.66 mV before at ff). trim_range at ss covers 51.2 mV in steps of at most 0.59 LSB. power
-at tt reads 14.77 uW against 12.74 uW before, with vref_overlap at 0.17 fC. convert's vcm_error at
-ss is 0.092 LSB, up from 0.087 in the last datasheet run. SINAD at ff clears its 59.55 dB by only
-0.04 dB, because integration there is half as long as at ss and more capacitance would take the ss
-decision past 10 ns.
+mV at ff (1.66 mV before at ff). trim_range at ss covers 51.2 mV in steps of at most 0.59 LSB. The
+trim bench at ff on seeds 1 and 2 reads offset_tracking, the converter's trim-zero offset less the
+comparator alone, as 0.04 and 0.21 mV (0.005 and 0.21 mV before), well inside 1 LSB, and 0.25 LSB
+after trim. power at tt reads 14.77 uW against 12.74 uW before, with vref_overlap at 0.17 fC.
+convert's vcm_error at ss is 0.092 LSB, up from 0.087 in the last datasheet run. SINAD at ff clears
+its 59.55 dB by only 0.04 dB, because integration there is half as long as at ss and more
+capacitance would take the ss decision past 10 ns.
 
 ## CPU
 
@@ -89,6 +91,7 @@ decision past 10 ns.
 | convert, tt_1p20V_25C | | 356 s |
 | power, tt_1p20V_25C | 84 s | 73 s |
 | trim_range, ss_1p08V_m20C | | 83 s |
+| trim, ff_1p32V_85C, a seed | 83 to 101 s | 90 s |
 | model_dynamic, each corner | 10 to 16 s | 13 to 21 s |
 | comparator_offset, 20 seeds | 2 to 4 s a seed | 3 to 5 s a seed |
 | scratch kick deck, three conversions | 47 to 69 s | 55 to 70 s |
