@@ -36,6 +36,22 @@ save v(vssa) v(vcm) v(vcm_src) v(top_rst) v(xcore.top) v(xcore.ref)
 save v(xcore.b9) v(xcore.b8) v(xcore.b7) v(xcore.b6) v(xcore.b5) v(xcore.b4) v(xcore.b3) v(xcore.b2)
 save v(xcore.b1) v(xcore.b0) v(xcore.bd) v(xcore.t6) v(xcore.t5) v(xcore.t4) v(xcore.t3) v(xcore.t2)
 save v(xcore.t1) v(xcore.t0)
+* the switch slices' and the sampling driver's nodes, for bench/excursions.spice
+save v(vin) v(smp) v(trim_sign) v(xcore.tgn) v(xcore.tgp) v(xcore.conv) v(xcore.convb) v(xcore.phase)
+save v(xcore.railb) v(xcore.rail) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(xcore.xb9.pg) v(xcore.xb9.ng) v(xcore.xb9.a1) v(xcore.xb9.o1)
+foreach k 9 8 7 6 5 4 3 2 1 0
+  save v(dac$k)
+end
+foreach k 8 7 6 5 4 3 2 1 0
+  save v(xcore.xb{$k}.dacb) v(xcore.xb{$k}.psw) v(xcore.xb{$k}.nsw)
+end
+foreach k 6 5 4 3 2 1 0
+  save v(xcore.xtrim{$k}.pg) v(xcore.xtrim{$k}.g1)
+end
+foreach node s1 s2 s3 s4 ten ten_m conv_m convd railc raild signb
+  save v(xcore.xdriver.{$node})
+end
 save v(vref) v(xcore.xreset.gate) v(xcore.xreset.lift) v(xcore.xreset.boot) v(xcore.xreset.well)
 save v(xcore.xreset.keep) v(xcore.xreset.rstb) v(xcore.xreset.late) v(xcore.xreset.hold)
 save v(xcore.xreset.stack) v(xcore.xreset.settle) v(xcore.xreset.mid)
@@ -141,25 +157,6 @@ echo "kick_low_code_mv = $&kick_low_code_mv"
 echo "kick_high_code_mv = $&kick_high_code_mv"
 echo "comparator_kick_lsb = $&comparator_kick_lsb"
 
-* excursions from the first sampling instant on
-meas tran first_sample when v(top_rst)=$&half fall=1
-meas tran top_min min v(xcore.top) from=$&first_sample
-let top_plate_min_v = top_min
-echo "top_plate_min_v = $&top_plate_min_v"
-let bottom_plate_max_v = 0
-foreach plate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd t6 t5 t4 t3 t2 t1 t0
-  let plate_max = -1
-  meas tran plate_max max v(xcore.$plate) from=$&first_sample
-  if plate_max > bottom_plate_max_v
-    let bottom_plate_max_v = plate_max
-    set highest_plate = $plate
-  end
-end
-echo "bottom_plate_max_v = $&bottom_plate_max_v"
-echo "highest bottom plate: $highest_plate"
-let bottom_plate_headroom_v = level - bottom_plate_max_v
-echo "bottom_plate_headroom_v = $&bottom_plate_headroom_v"
-
 * vcm pin against its source as each sampling phase ends
 * Read 1 ns before top_rst crosses half supply on its way down. The edge itself moves vcm, first
 * through the reset cell's gate capacitance and then by the switches' own injection, but that
@@ -233,6 +230,8 @@ while k <= 22
 end
 echo "reset_stress_v = $&reset_stress_v"
 echo "most stressed reset device: $stress_worst"
+
+.include excursions.spice
 .endc
 
 .end

@@ -35,6 +35,22 @@ save v(xcore.b0) v(xcore.b1) v(xcore.b2) v(xcore.b3) v(xcore.b4) v(xcore.b5) v(x
 save v(xcore.xb0.psw) v(xcore.xb0.nsw) v(xcore.xb1.psw) v(xcore.xb1.nsw) v(xcore.xb2.psw) v(xcore.xb2.nsw) v(xcore.xb3.psw) v(xcore.xb3.nsw) v(xcore.xb4.psw) v(xcore.xb4.nsw)
 save v(xcore.xb5.psw) v(xcore.xb5.nsw) v(xcore.xb6.psw) v(xcore.xb6.nsw) v(xcore.xb7.psw) v(xcore.xb7.nsw) v(xcore.xb8.psw) v(xcore.xb8.nsw)
 save v(xcore.t0) v(xcore.t1) v(xcore.t2) v(xcore.t3) v(xcore.t4) v(xcore.t5) v(xcore.t6)
+* the rest of the slices' and the sampling driver's nodes, for bench/excursions.spice
+save v(vssa) v(top_rst) v(xcore.top) v(xcore.bd) v(vin) v(smp) v(trim_sign) v(xcore.tgn) v(xcore.tgp)
+save v(xcore.conv) v(xcore.convb) v(xcore.phase) v(xcore.railb) v(xcore.rail) v(trim6) v(trim5) v(trim4)
+save v(trim3) v(trim2) v(trim1) v(trim0) v(xcore.xb9.pg) v(xcore.xb9.ng) v(xcore.xb9.a1) v(xcore.xb9.o1)
+foreach k 9 8 7 6 5 4 3 2 1 0
+  save v(dac$k)
+end
+foreach k 8 7 6 5 4 3 2 1 0
+  save v(xcore.xb{$k}.dacb)
+end
+foreach k 6 5 4 3 2 1 0
+  save v(xcore.xtrim{$k}.pg) v(xcore.xtrim{$k}.g1)
+end
+foreach node s1 s2 s3 s4 ten ten_m conv_m convd railc raild signb
+  save v(xcore.xdriver.{$node})
+end
 tran 20n 4900n
 
 * three whole conversions, 1250 ns to 4850 ns
@@ -128,6 +144,8 @@ echo "overlap_slice_fc = $&overlap_slice_fc"
 let overlap_peak_ua = overlap_peak*1e6
 echo "overlap_peak_ua = $&overlap_peak_ua"
 echo "slice with the most overlap: $overlap_slice"
+
+.include excursions.spice
 .endc
 
 .end
