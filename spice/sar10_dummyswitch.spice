@@ -9,7 +9,8 @@ XDN bot tgp bot vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XDP bot tgn bot vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * ground switch
-* conv rises only after every transmission gate is off, so it can drive the switch directly.
-XSN bot conv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Driven from tgp, not conv, so the plate stays on ground until its transmission gate opens. On conv
+* it floated for about 1 ns as sampling started, while the trim plates fell, and went 0.3 V below ground.
+XSN bot tgp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .ends sar10_dummyswitch

@@ -56,12 +56,22 @@ XRD2P raild railc vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 XRIN rail raild vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 34 um of series NMOS gate
 XRIP rail raild vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* trim phase, conv with sign low and convb with sign high
+* conv for the trim plates, NOR(convb, smp)
+* It rises with conv but falls with smp, four stages before conv, so the trim plates that drop from
+* vref as sampling starts do it while every other plate is still held by its switches. On conv they
+* fell while the plates were passing from their switches to their transmission gates, and took the
+* dummy plate 0.3 V below ground (doc/notes/bottom-plate-excursions.md).
+XTC1N trimconv convb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTC2N trimconv smp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as in conv's NOR, so the trim slices see the edge they were sized for
+XTC1P trimconv_m smp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; series pair as in conv's NOR
+XTC2P trimconv convb trimconv_m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* trim phase, trimconv with sign low and convb with sign high
 * The sign is static, so the trim slices need only a NAND of their bit and this line.
 XSBN signb sign vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XSBP signb sign vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XPCN phase signb conv vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; seven NAND inputs and 60 um of wire
-XPCP phase sign conv vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPCN phase signb trimconv vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; seven NAND inputs and 60 um of wire
+XPCP phase sign trimconv vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XPBN phase sign convb vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XPBP phase signb convb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
