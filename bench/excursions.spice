@@ -70,19 +70,19 @@ while j <= 19
   end
   strcmp other $kind bit
   if $other = 0
-    set inner = ( dacb psw nsw )
-    set stress_device = ( xtn xtp xdn xdp xin xip xsq xsp xsr xsn )
-    set stress_drain = ( vin vin bot bot dacb dacb bot psw bot nsw )
-    set stress_gate = ( tgn tgp tgp tgn dac dac railb dacb rail dacb )
-    set stress_source = ( bot bot bot bot vss vdd psw vref nsw vss )
-    set stress_bulk = ( vss vdd vss vdd vss vdd vdd vdd vss vss )
+    set inner = ( dacb ng psw nsw )
+    set stress_device = ( xtn xtp xdn xdp xin xip xgn xgp xsq xsp xsr xsn )
+    set stress_drain = ( vin vin bot bot dacb dacb ng ng bot psw bot nsw )
+    set stress_gate = ( tgn tgp tgp tgn dac dac dac dac railb dacb rail ng )
+    set stress_source = ( bot bot bot bot vss vdd vss vdd psw vref nsw vss )
+    set stress_bulk = ( vss vdd vss vdd vss vdd vss vdd vdd vdd vss vss )
   end
   strcmp other $kind dummy
   if $other = 0
     set inner = ( )
     set stress_device = ( xtn xtp xdn xdp xsn )
     set stress_drain = ( vin vin bot bot bot )
-    set stress_gate = ( tgn tgp tgp tgn conv )
+    set stress_gate = ( tgn tgp tgp tgn tgp )
     set stress_source = ( bot bot bot bot vss )
     set stress_bulk = ( vss vdd vss vdd vss )
   end
@@ -97,18 +97,21 @@ while j <= 19
   end
   strcmp other $kind driver
   if $other = 0
-    set inner = ( s1 s2 s3 s4 ten ten_m conv_m convd railc raild signb )
-    set stress_device = ( xc1n xc1p xc2n xc2p xc3n xc3p xc4n xc4p xe1n xe2n xe1p xe2p xbpn xbpp xbnn xbnp
-+ xv1n xv2n xv1p xv2p xivn xivp xidn xidp xrbn xrbp xrd1n xrd1p xrd2n xrd2p xrin xrip xsbn xsbp xpcn xpcp
-+ xpbn xpbp )
-    set stress_drain = ( s1 s1 s2 s2 s3 s3 s4 s4 ten ten ten_m ten tgp tgp tgn tgn conv conv conv_m conv convb
-+ convb convd convd railb railb railc railc raild raild rail rail signb signb phase phase phase phase )
-    set stress_gate = ( smp smp s1 s1 s2 s2 s3 s3 s3 convd s3 convd ten ten tgp tgp s4 tgn s4 tgn conv conv convb
-+ convb conv conv railb railb railc railc raild raild sign sign signb sign sign signb )
-    set stress_source = ( vss vdd vss vdd vss vdd vss vdd vss vss vdd ten_m vss vdd vss vdd vss vss vdd conv_m vss
-+ vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd conv conv convb convb )
-    set stress_bulk = ( vss vdd vss vdd vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vss vdd vdd vss vdd vss
-+ vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd )
+    set inner = ( s1 s2 s3 s4 ten ten_m conv_m convd railc raild trimconv trimconv_m signb )
+    set stress_device = ( xc1n xc1p xc2n xc2p xc3n xc3p xc4n xc4p xe1n xe2n xe1p xe2p xbpn xbpp xbnn
++ xbnp xv1n xv2n xv1p xv2p xivn xivp xidn xidp xrbn xrbp xrd1n xrd1p xrd2n xrd2p xrin xrip xtc1n xtc2n
++ xtc1p xtc2p xsbn xsbp xpcn xpcp xpbn xpbp )
+    set stress_drain = ( s1 s1 s2 s2 s3 s3 s4 s4 ten ten ten_m ten tgp tgp tgn tgn conv conv conv_m conv
++ convb convb convd convd railb railb railc railc raild raild rail rail trimconv trimconv trimconv_m
++ trimconv signb signb phase phase phase phase )
+    set stress_gate = ( smp smp s1 s1 s2 s2 s3 s3 s3 convd s3 convd ten ten tgp tgp s4 tgn s4 tgn conv
++ conv convb convb conv conv railb railb railc railc raild raild convb smp smp convb sign sign signb
++ sign sign signb )
+    set stress_source = ( vss vdd vss vdd vss vdd vss vdd vss vss vdd ten_m vss vdd vss vdd vss vss vdd
++ conv_m vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss vdd trimconv_m vss vdd trimconv
++ trimconv convb convb )
+    set stress_bulk = ( vss vdd vss vdd vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vss vdd vdd
++ vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss vdd vdd vss vdd vss vdd vss vdd )
   end
 
   foreach node $inner

@@ -43,12 +43,12 @@ foreach k 9 8 7 6 5 4 3 2 1 0
   save v(dac$k)
 end
 foreach k 8 7 6 5 4 3 2 1 0
-  save v(xcore.xb{$k}.dacb)
+  save v(xcore.xb{$k}.dacb) v(xcore.xb{$k}.ng)
 end
 foreach k 6 5 4 3 2 1 0
   save v(xcore.xtrim{$k}.pg) v(xcore.xtrim{$k}.g1)
 end
-foreach node s1 s2 s3 s4 ten ten_m conv_m convd railc raild signb
+foreach node s1 s2 s3 s4 ten ten_m conv_m convd railc raild trimconv trimconv_m signb
   save v(xcore.xdriver.{$node})
 end
 tran 20n 4900n

@@ -14,8 +14,9 @@ TOP_NODES = ["vin", "vref", "smp", "trim_sign", "top_rst"] + [f"dac{bit}" for bi
     f"trim{bit}" for bit in range(7)]
 CORE_NODES = ["top", "tgn", "tgp", "conv", "convb", "phase", "railb", "rail"] + [
     f"b{bit}" for bit in range(10)] + ["bd"] + [f"t{bit}" for bit in range(7)]
-INNER = {"msb": ["pg", "ng", "a1", "o1"], "bit": ["dacb", "psw", "nsw"], "dummy": [], "trim": ["pg", "g1"],
-         "driver": ["s1", "s2", "s3", "s4", "ten", "ten_m", "conv_m", "convd", "railc", "raild", "signb"]}
+INNER = {"msb": ["pg", "ng", "a1", "o1"], "bit": ["dacb", "ng", "psw", "nsw"], "dummy": [], "trim": ["pg", "g1"],
+         "driver": ["s1", "s2", "s3", "s4", "ten", "ten_m", "conv_m", "convd", "railc", "raild", "trimconv",
+                    "trimconv_m", "signb"]}
 SLICES = {"xb9": "msb", **{f"xb{bit}": "bit" for bit in range(9)}, "xbd": "dummy",
           **{f"xtrim{bit}": "trim" for bit in range(7)}, "xdriver": "driver"}
 
@@ -119,3 +120,44 @@ def test_stress_reaches_every_slice_kind(tmp_path, levels, device):
 def test_missing_inner_node_fails(tmp_path):
     with pytest.raises(simulation.BenchError):
         run(tmp_path, {}, missing=("xb2.psw",))
+
+
+KIND_CELLS = {"msb": "sar10_msbswitch", "bit": "sar10_bpswitch", "dummy": "sar10_dummyswitch",
+              "trim": "sar10_trimswitch", "driver": "sar10_smpdriver"}
+# the slice ports that the slice loop maps to core nodes, by the names the cells give them
+MAPPED = {"bot", "vin", "vref", "railb", "rail", "tgn", "tgp", "dac", "trim", "conv", "convb", "phase", "smp",
+          "sign", "vdd", "vss"}
+
+
+def tables():
+    """Each slice kind's lists from bench/excursions.spice, continuation lines joined."""
+    text = re.sub(r"\n\+ ", " ", simulation.source_text("bench/excursions.spice"))
+    kinds = {}
+    for kind, block in re.findall(r"strcmp other \$kind (\w+)\n(.*?)\n  end\n", text, re.DOTALL):
+        kinds[kind] = {name: words.split() for name, words in re.findall(r"set (\w+) = \(([^)]*)\)", block)}
+    return kinds
+
+
+def cell_devices(cell):
+    text = simulation.source_text(f"spice/{cell}.spice")
+    body = text[text.index(f".subckt {cell}"):text.index(f".ends {cell}")]
+    header, *lines = re.sub(r"\n\+", " ", body).splitlines()
+    ports = [word for word in header.split()[2:] if "=" not in word]
+    devices = [line.split()[:5] for line in lines if line.startswith("X")]
+    return ports, [[name.lower(), *nodes] for name, *nodes in devices]
+
+
+@pytest.mark.parametrize("kind, cell", sorted(KIND_CELLS.items()))
+def test_device_table_matches_the_cell(kind, cell):
+    table = tables()[kind]
+    ports, devices = cell_devices(cell)
+    listed = list(zip(table["stress_device"], table["stress_drain"], table["stress_gate"], table["stress_source"],
+                      table["stress_bulk"]))
+    assert [list(row) for row in listed] == devices
+    inner = {node for device in devices for node in device[1:]} - set(ports)
+    assert set(table["inner"]) == inner
+    assert set(ports) <= MAPPED
+
+
+def test_every_kind_has_a_table():
+    assert set(tables()) == set(KIND_CELLS)
