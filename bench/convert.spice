@@ -44,7 +44,7 @@ foreach k 9 8 7 6 5 4 3 2 1 0
   save v(dac$k)
 end
 foreach k 8 7 6 5 4 3 2 1 0
-  save v(xcore.xb{$k}.dacb) v(xcore.xb{$k}.ng) v(xcore.xb{$k}.psw) v(xcore.xb{$k}.nsw)
+  save v(xcore.xb{$k}.dacb) v(xcore.xb{$k}.ng) v(xcore.xb{$k}.gm) v(xcore.xb{$k}.psw) v(xcore.xb{$k}.nsw)
 end
 foreach k 6 5 4 3 2 1 0
   save v(xcore.xtrim{$k}.pg) v(xcore.xtrim{$k}.g1)

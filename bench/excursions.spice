@@ -70,12 +70,12 @@ while j <= 19
   end
   strcmp other $kind bit
   if $other = 0
-    set inner = ( dacb ng psw nsw )
-    set stress_device = ( xtn xtp xdn xdp xin xip xgn xgp xsq xsp xsr xsn )
-    set stress_drain = ( vin vin bot bot dacb dacb ng ng bot psw bot nsw )
-    set stress_gate = ( tgn tgp tgp tgn dac dac dac dac railb dacb rail ng )
-    set stress_source = ( bot bot bot bot vss vdd vss vdd psw vref nsw vss )
-    set stress_bulk = ( vss vdd vss vdd vss vdd vss vdd vdd vdd vss vss )
+    set inner = ( dacb ng gm psw nsw )
+    set stress_device = ( xtn xtp xdn xdp xin xip xgn xgp xgl xgc xsq xsp xsr xsn )
+    set stress_drain = ( vin vin bot bot dacb dacb ng gm ng vdd bot psw bot nsw )
+    set stress_gate = ( tgn tgp tgp tgn dac dac dac dac vss ng railb dacb rail ng )
+    set stress_source = ( bot bot bot bot vss vdd vss vdd gm vdd psw vref nsw vss )
+    set stress_bulk = ( vss vdd vss vdd vss vdd vss vdd vdd vdd vdd vdd vss vss )
   end
   strcmp other $kind dummy
   if $other = 0

@@ -43,7 +43,7 @@ foreach k 9 8 7 6 5 4 3 2 1 0
   save v(dac$k)
 end
 foreach k 8 7 6 5 4 3 2 1 0
-  save v(xcore.xb{$k}.dacb) v(xcore.xb{$k}.ng)
+  save v(xcore.xb{$k}.dacb) v(xcore.xb{$k}.ng) v(xcore.xb{$k}.gm)
 end
 foreach k 6 5 4 3 2 1 0
   save v(xcore.xtrim{$k}.pg) v(xcore.xtrim{$k}.g1)

@@ -14,7 +14,7 @@ TOP_NODES = ["vin", "vref", "smp", "trim_sign", "top_rst"] + [f"dac{bit}" for bi
     f"trim{bit}" for bit in range(7)]
 CORE_NODES = ["top", "tgn", "tgp", "conv", "convb", "phase", "railb", "rail"] + [
     f"b{bit}" for bit in range(10)] + ["bd"] + [f"t{bit}" for bit in range(7)]
-INNER = {"msb": ["pg", "ng", "a1", "o1"], "bit": ["dacb", "ng", "psw", "nsw"], "dummy": [], "trim": ["pg", "g1"],
+INNER = {"msb": ["pg", "ng", "a1", "o1"], "bit": ["dacb", "ng", "gm", "psw", "nsw"], "dummy": [], "trim": ["pg", "g1"],
          "driver": ["s1", "s2", "s3", "s4", "ten", "ten_m", "conv_m", "convd", "railc", "raild", "trimconv",
                     "trimconv_m", "signb"]}
 SLICES = {"xb9": "msb", **{f"xb{bit}": "bit" for bit in range(9)}, "xbd": "dummy",
