@@ -24,7 +24,7 @@ XIP dacb dac vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XGN ng dac vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; ground switch off before dacb turns the reference switch on
 XGP gm dac vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; far stronger than XGL
 XGL ng vss gm vdd sg13_lv_pmos w={(wn+2u)/8} l=1u ng=1 ; w/l follows ng's load, XSN and XGC, for the same delay in every slice
-XGC vdd ng vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; about 4 fF, so XGN's charge as it turns off moves ng by 0.1 V, not 0.5 V, in bits 3 to 0
+XGC vdd ng vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ; about 4 fF, so XGN's charge as it turns off moves ng by 0.11 V, not 0.5 V, in bits 3 to 0
 
 * reference and ground switches, each behind a series switch on the plate side
 * The series switches follow the driver's rail lines, so the plate reaches vref or ground only once
