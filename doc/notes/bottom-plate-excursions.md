@@ -31,9 +31,9 @@ tests/test_excursions.py runs the same lines on a stand-in core whose every node
 
 ## Before the change
 
-The circuit of commit cb6294f with the benches of commit 15f0d59, `signoff sim signoff/sar10.toml convert --corner
-NAME` and `signoff sim signoff/sar10.toml power --corner ff_1p32V_85C`, schematic with the reduced
-extracted array:
+The circuit of commit cb6294f with the benches of commit 15f0d59, `signoff sim
+signoff/sar10.toml convert --corner NAME` and `signoff sim signoff/sar10.toml power --corner
+ff_1p32V_85C`, schematic with the reduced extracted array:
 
 | figure | convert ss_1p08V_m20C | convert ff_1p32V_85C | power ff_1p32V_85C |
 |---|---|---|---|
@@ -132,19 +132,22 @@ residue of 0.016 LSB. power at ss_1p08V_m20C gave bottom_plate_min_v = -0.161 V 
 Every row passes. Before the change convert at ss gave memory_lsb 0.058 and vcm_error_lsb 0.087,
 and power at ff 1.08 fC of overlap and 14.34 uW.
 
-The slices add 40 MOSFETs to the core. cpu_seconds above moved by up to 15% between runs of one
-deck under the machine's changing load, so the cost was measured on a scratch pair: the same
-three conversions at ff, with the old and the new slices, run at the same time.
+The slices add 40 MOSFETs to the 240 of the core. cpu_seconds moved by up to 15% between runs of
+one deck as the machine's load changed, so the cost was also measured on a scratch deck of three
+conversions at ff, with the old and the new slices, four times.
 
-| scratch pair, three conversions at ff_1p32V_85C | old slices | new slices |
+| scratch deck, three conversions at ff_1p32V_85C | old slices | new slices |
 |---|---|---|
-| MOSFETs in the core | 240 | 280 |
 | accepted and rejected time points | 6,625 and 2,055 | 6,734 and 2,115 |
 | transient iterations | 30,549 | 31,054 |
-| total analysis time | 55.0 s | 62.4 s (+13%) |
+| total analysis time, run side by side | 55.0 s | 62.4 s |
+| the same, again | 57.9 s | 51.9 s |
+| the same, again | 37.9 s | 48.1 s |
+| one after the other | 62.9 s | 56.1 s |
 
-The time points and iterations grew by under 2%. The rest is the cost of evaluating 40 more devices
-at every iteration.
+The time points and iterations grew by under 2%. The times scatter by more than the change
+itself, and their means differ by 2%. Counting 0.2% of a conversion for each added MOSFET,
+the 40 devices cost about 8%.
 
 ## What is left
 
