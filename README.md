@@ -42,10 +42,10 @@ signoff/pending lists every row and part that is open.
 |---|---|---|
 | capacitor array | spice/sar10_caparray.spice, layout/sar10_array.py | 1024 units of two series 2 um cap_cmim devices and the trim capacitors (Cu/2 to 32 Cu). The netlist is typed out by tools/write_caparray.py and the layout drawn by layout/sar10_array.py, neither by hand |
 | MSB switch | spice/sar10_msbswitch.spice | the MSB slice, gated by conv, hand-written |
-| bottom-plate switch | spice/sar10_bpswitch.spice | one slice for each of bits 8 to 0, its vref and ground switches each in series with a switch that is open while sampling, hand-written |
+| bottom-plate switch | spice/sar10_bpswitch.spice | one slice for each of bits 8 to 0, its vref and ground switches each in series with a switch that is open while sampling, the ground switch on a slow-rising gate of its own so a cleared plate falls after the plate set on the same edge has left ground, hand-written |
 | dummy-unit switch | spice/sar10_dummyswitch.spice | samples vin, grounded during conversion, hand-written |
 | top-plate reset | spice/sar10_topreset.spice | reset pair, C(ref) and the gate boost from vcm and vref, hand-written |
-| comparator | spice/sar10_comparator.spice | PMOS-input StrongARM latch and NOR SR latch, hand-written |
+| comparator | spice/sar10_comparator.spice | PMOS-input StrongARM latch with integrating capacitors, cascodes and neutralising devices for its tail step, and a NOR SR latch, hand-written |
 | trim switch | spice/sar10_trimswitch.spice | one slice a trim bit, hand-written |
 | sampling driver | spice/sar10_smpdriver.spice | transmission-gate and conversion phases, the series switches' gate lines and the trim phase, hand-written |
 | core | spice/sar10_core.spice | joins the blocks, comparator first, with estimated wire loads outside the array, hand-written |
@@ -177,11 +177,15 @@ specification's ranges, outside CI, written to doc/crossings.md).
   seed. On the model the offset after trim stays within 1 LSB but not within the 0.5 LSB stretch
   at the 99.9th percentile, because the trim weights from the extracted array are not exact
   half-LSB steps (doc/trim_procedure.md).
-- The model's systematic offset holds the reset pair's injection and not the comparator's kick
-  through the bottom-plate switches, which the model has no block run for. The kick depends on the
-  code, so it acts as a small gain error that the trim does not remove: convert prints its spread
-  (comparator_kick_lsb, 0.35 LSB at ss in `signoff sim`) and no row holds it
-  (doc/notes/model-real-number.md).
+- The comparator's kick through the bottom-plate switches is carried by the model as a zero and a
+  slope with the share of the bit capacitance on vref, from a block run of the core
+  (bench/comparator_kick.spice). Since the comparator neutralises its tail step, the kick's
+  code-dependent part is under 0.05 LSB at every corner, and the transitions bench holds the
+  model's transitions within 0.25 LSB of the transistors' (doc/notes/comparator-noise-and-kick.md,
+  doc/notes/comparator-kick-transitions.md).
+- The planted fault with the comparator's input pair at a tenth of its width is caught by the ENOB
+  row, not by row 5: the comparator's noise follows its integrating capacitors, so the fault takes
+  SINAD to about 58 dB, not below 56 dB (signoff/pending).
 - Every node still carries rshunt, 5e11 ohm, because the operating point at ss needs it. On the
   reduced array it leaks 0.0003 LSB from the top plate over a conversion. 1e12, 2e12, 1e13 and
   1e15 ohm each lost operating points at ss (doc/notes/array-reduction.md).

@@ -110,8 +110,27 @@ from the same run's block figures to see what the kick changed.
 A rerun of transitions at tt_1p20V_25C on commit eeca309 gave the same figures as above, in 246 s of
 CPU.
 
-model_dynamic leaves the kick out, because its netlist holds only the comparator, the reset pair and
-the array, and the kick's block run needs the switch cells. On the model with an ideal core, 200 uV
-rms of comparator noise and seed 1, SINAD was 59.18 dB without a kick, 59.48 dB with the ff kick and
-59.39 dB with three times the ff kick, which is the scatter of where the samples fall on the codes.
+model_dynamic now lists the switch cells too, so its block runs include the kick's and the SINAD
+rows carry it.
+
+## After the comparator's resize
+
+The comparator now neutralises its tail step (doc/notes/comparator-noise-and-kick.md), and the kick
+that the block run measures fell to a few hundredths of a millivolt. Runs: `signoff sim
+signoff/sar10.toml transitions --corner CORNER` at commit b77b122, with the new slices of
+doc/notes/bottom-plate-excursions.md as well.
+
+| corner | kick zero, slope (mV) | T(51) transistors, model | T(563) transistors, model | T(972) transistors, model | largest difference | CPU |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | -0.008, -0.068 | 50.906, 50.952 | 562.910, 562.897 | 971.840, 971.790 | 0.050 | 363 s |
+| ss_1p08V_m20C | -0.013, -0.025 | 50.969, 50.970 | 563.030, 562.939 | 972.030, 971.863 | 0.167 | 413 s |
+| ff_1p32V_85C | 0.039, -0.081 | 51.156, 51.097 | 563.160, 563.032 | 972.090, 971.913 | 0.177 | 357 s |
+
+On transistors T(972) less T(51) now moves by -0.07 to +0.06 LSB from its ideal 921, against
++0.56 LSB at tt and +0.75 LSB at ff before, and the row holds at every corner. The block run's slope
+is now of the other sign at ff, where the transistors' high transition sits 0.18 LSB above the
+model's. With the slope left out the model would sit within about 0.12 LSB there, so at this size
+the block run no longer tells the kick's small residue apart from its own error. The CPU figures
+were taken with up to eight runs sharing the machine.
+
 model_linearity needs no kick, since its endpoint line takes out offset and gain.
