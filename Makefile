@@ -14,6 +14,9 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
+# At most four runs at once. On eight cores that share their caches a deck's CPU time grew from 33 s
+# alone to 58 s with ten runs beside it, which would count against the CPU budget and not the design.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 CONFIG := signoff/sar10.toml
 ARRAY_CONFIG := signoff/sar10_array.toml
 VIN ?= 0.05 0.5 0.95
@@ -47,8 +50,8 @@ build/caparray/sar10_caparray.spice: tools/write_caparray.py
 	$(PYTHON) tools/write_caparray.py $@
 
 signoff: cosim build/caparray/sar10_caparray.spice $(VENV)/bin/python
-	$(SIGNOFF) run $(ARRAY_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(ARRAY_CONFIG)
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 	@echo "CPU of each bench in this run, from the times its runs printed:"
 	$(PYTHON) tools/cpu_table.py build/signoff/sar10_array build/signoff/sar10
 	@echo "signoff/pending, the open items:"

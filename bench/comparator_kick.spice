@@ -36,8 +36,9 @@ Rsmp smp_src smp 2.7k
 Vtop_rst top_rst_src 0 pwl(0 0 5n 0 5.1n {vdd} 105n {vdd} 105.1n 0 205n 0 205.1n {vdd} 305n {vdd}
 + 305.1n 0 405n 0 405.1n {vdd} 505n {vdd} 505.1n 0)
 Rtop_rst top_rst_src top_rst 2.7k
-Vcmp_clk cmp_clk_src 0 pwl(0 0 255n 0 255.1n {vdd} 305n {vdd} 305.1n 0 355n 0 355.1n {vdd} 365n {vdd}
-+ 365.1n 0 455n 0 455.1n {vdd} 505n {vdd} 505.1n 0 555n 0 555.1n {vdd})
+* each read evaluation lasts 40 ns, so a slow comparator still decides inside it
+Vcmp_clk cmp_clk_src 0 pwl(0 0 255n 0 255.1n {vdd} 305n {vdd} 305.1n 0 355n 0 355.1n {vdd} 395n {vdd}
++ 395.1n 0 455n 0 455.1n {vdd} 505n {vdd} 505.1n 0 555n 0 555.1n {vdd})
 Rcmp_clk cmp_clk_src cmp_clk 2.7k
 Vdac dac_src 0 pwl(0 0 505n 0 505.1n {vdd})
 Rdac9 dac_src dac9 2.7k
@@ -55,7 +56,7 @@ Ccmp cmp 0 10f
 
 .control
 save v(xcore.top) v(xcore.ref) v(xcore.xcmp.out_a) v(xcore.xcmp.out_b) v(cmp_clk) v(vdda)
-tran 10n 565n
+tran 10n 595n
 
 * The differential input that the latch acts on builds up until its outputs reach about an NMOS
 * threshold, a quarter of vdd, where regeneration takes over. The kick is top minus ref averaged

@@ -5,6 +5,9 @@
 * clock inverter
 Mclk_n clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u  $ tail, reset and neutralising load, about 70 fF
 Mclk_p clk_n clk vdd vdd sg13_lv_pmos w=1u l=0.13u    $ turns the tail off within a few hundred ps
+* clk_n runs about 10 um to the tail, the reset switches and the neutralising devices. Without its
+* wire the node held only MOS charge, and two trim runs stopped on it with "timestep too small".
+Cw_clk_n clk_n vss 2f
 
 * tail, on while clk is high
 * The tail sets the current instead of the pair, so the pair runs near weak inversion, where its
