@@ -100,8 +100,13 @@ capacitance would take the ss decision past 10 ns.
 
 The planted fault with the input pair at a tenth of its width no longer takes SINAD below 56 dB
 (58.12 dB at tt, 57.92 dB at ff), because the noise now follows the integrating capacitors and
-hardly the pair's width. The pair at a tenth still raises the noise to 0.29 to 0.33 LSB rms.
+hardly the pair's width. The pair at a tenth still raises the noise to 0.29 to 0.33 LSB rms. The
+fault is therefore held by the project's ENOB row (enob_aim, 9.6 bits), which it fails at every
+corner, and signoff/pending says that it no longer reaches row 5.
 
 The 100 ohm of the vref source still carries the kick's charge on the plates at vref. The
 neutralising devices cancel it at the three corners, but local decoupling of vref would take the
 source out of the kick's path for any reference that is driven differently.
+
+clk_n later got 2 fF of wire, because with only MOS charge on it two trim runs of the first CI run
+stopped with "timestep too small" (doc/notes/comparator-clock-node-timestep.md).
