@@ -160,9 +160,16 @@ def parse_residues(output):
     return residues
 
 
+# The extracted array's 1,088 cap_cmim inner nodes on the top plate each carry rshunt. At the
+# configuration's 5e11 ohm its top plate sat 0.54 LSB below the reduced array's by bit 0 and code
+# 716.5 read 717, at 1e13 ohm 0.30 LSB. Both check conversions run at the higher shunt, which the
+# typical corner's operating point takes.
+CHECK_RSHUNT = ".option rshunt=1e13"
+
+
 def conversion_figures(setup):
     """One conversion of each check input on the extracted array and on the reduced one."""
-    deck = residues_deck(setup)
+    deck = residues_deck(setup).replace("\n.control", f"\n{CHECK_RSHUNT}\n.control", 1)
     extracted = simulation.run_ngspice(setup, "conversions_extracted", deck)
     deck, reduced = array_reduction.reduced_deck(setup, deck, simulation.CORE_ARRAY, "conversions")
     reduced_output = simulation.run_ngspice(reduced, "conversions_reduced", deck)
