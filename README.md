@@ -58,16 +58,19 @@ signoff/pending lists every row and part that is open.
 
 doc/datasheet.md holds every row of the specification at every corner, with the run that made it and
 whether it comes from transistors with the extracted array, a schematic, the model or the logic
-flow, beside the plots in doc/plots/. In short, from the CI run of commit a2a2f09 (`bash .ci/run` on
+flow, beside the plots in doc/plots/. In short, from the CI run of commit c47acba (`bash .ci/run` on
 a clean clone beside shared/), every row is met, rows 4 and 7 at tt and the others at all three
-corners: 16 DC inputs after trim within 1 LSB (row 1), comparator offset sigma 1.66 mV at worst
+corners: 16 DC inputs after trim within 1 LSB (row 1), comparator offset sigma 1.18 mV at worst
 (row 2), offset after trim within 0.5 LSB on all 60 seed runs (row 3 and its stretch), linearity
-yield 1.00 over 200 seeds on the model (row 4), SINAD 58.4 dB at worst on the model (row 5), decision
-time 5.34 ns at ss (row 6) and 12.74 uW at trim code 127 (row 7), and the model agrees with the
-transistors within 1 LSB. The sampled charge forgets the previous code to 0.058 LSB at worst (row
-history) and the vcm line is within 0.087 LSB of its source at the sampling instant. Both the drawn
-array alone and the converter end SIGNOFF PASS. signoff/pending keeps one project item, the
-break-before-make that the slices do not build (below).
+yield 1.00 over 200 seeds on the model (row 4), SINAD 59.7 dB at worst on the model (row 5), an
+ENOB of 9.62 bits at worst against the product's aim of 9.6, decision time 9.15 ns at ss (row 6)
+and 14.99 uW at trim code 127 (row 7), and the model agrees with the transistors within 1 LSB on
+16 inputs and within 0.21 LSB on three code transitions. The sampled charge forgets the previous
+code to 0.057 LSB at worst (row history), the vcm line is within 0.090 LSB of its source at the
+sampling instant, no bottom plate goes below -0.21 V, and no device of a switch slice or the
+sampling driver sees more than 1.55 V. The drawn array alone ends SIGNOFF PASS. signoff/pending
+keeps two project items, so the converter's run ends as the last line of its log says: the planted
+comparator fault that no longer reaches row 5's 56 dB, and the CPU budget (below).
 
 After `make test`, signoff writes the converter's rows to build/signoff/sar10/spec/table.md, one line
 a row with its worst figure over every corner and seed, where that fell, the least and the greatest

@@ -66,10 +66,10 @@ first_conversion_residue), so the production trim counts it.
 
 ## Specification
 
-Every figure in this section comes from `bash .ci/run` on a clean clone of commit a2a2f09 (`signoff
+Every figure in this section comes from `bash .ci/run` on a clean clone of commit c47acba (`signoff
 run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of the locked
-limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Both runs ended
-SIGNOFF PASS. Later commits change only the documents and the plots. Where a row has
+limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Later commits
+change only the documents, the plots and the wording of signoff/pending. Where a row has
 samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield). "Transistors"
 means every block on transistors with the drawn array extracted, reduced exactly to its ports with
 the seed's own capacitor draws, and the logic co-simulated; "schematic" a block alone on its
@@ -77,33 +77,46 @@ netlist; "model" the real-number model with its parameters from block runs at th
 
 | row (limit) | source | tt | ss | ff |
 |---|---|---|---|---|
-| converts_typical, converts_every_corner: largest code error, 20 conversions of nine DC levels, trim zero (2 LSB) | transistors | 1 | 1 | 1 |
-| row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 1 | 1 | 1 |
+| converts_typical, converts_every_corner: largest code error, 20 conversions of nine DC levels, trim zero (2 LSB) | transistors | 0 | 0 | 1 |
+| row 1, dc_after_trim: largest code error, 16 DC inputs after trim (2 LSB) | transistors | 0 | 1 | 1 |
 | model_agreement: largest code difference, model against transistors, the same 16 inputs (1 LSB) | model and transistors | 1 | 1 | 1 |
-| row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.61 | 1.62 | 1.66 |
-| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.25 | 0.50 | 0.50 |
-| row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 51.0 | 51.4 | 50.4 |
+| row 2, comparator_offset_sigma: offset sigma, 20 seeds (6 mV) | schematic | 1.12 | 1.13 | 1.18 |
+| row 3, offset_after_trim: offset after trim, worst of 20 seeds (1 LSB, stretch 0.5 LSB) | transistors | 0.50 | 0.25 | 0.50 |
+| row 3, trim_range: smaller reach less injection, at the comparator (24 mV) | transistors | 50.7 | 51.2 | 50.1 |
 | row 4, linearity_yield: share of 200 seeds with DNL, INL and codes within the row (0.95) | model | 1.00 | tt only | tt only |
-| row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 58.6 | 59.5 | 58.4 |
-| sfdr_stretch (68 dB) | model | 77.2 | 79.5 | 78.4 |
-| row 6, decision_time: at 0.42 mV overdrive (20 ns) | schematic | 2.97 | 5.34 | 2.30 |
-| row 7, power: vdda, vref and vcm at trim code 127 (30 uW) | transistors | 12.74 | 11.99, no row | 14.34, no row |
+| row 5, sinad: 18.717 kHz, 1024 points, 23 periods (56 dB) | model | 59.8 | 60.1 | 59.7 |
+| enob_aim: ENOB on the same record, the product's aim (9.6 bits, SINAD 59.55 dB) | model | 9.64 | 9.69 | 9.62 |
+| sfdr_stretch (68 dB) | model | 78.3 | 78.7 | 78.5 |
+| row 6, decision_time: at 0.42 mV overdrive (20 ns) | schematic | 5.10 | 9.15 | 3.65 |
+| row 7, power: vdda, vref and vcm at trim code 127 (30 uW) | transistors | 14.99 | 13.45, no row | 17.58, no row |
 | trim_step: largest step between adjacent signed trim codes (1 LSB) | transistors | 0.60 | 0.59 | 0.61 |
 | trim_weight_order: weights out of order or of the wrong sign (0) | transistors | 0 | 0 | 0 |
-| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV) | transistors | 0.34 | 0.37 | 0.42 |
-| first_conversion: code error of the first conversion of 0.585 V after a 1.9 us reset (2 LSB) | transistors | 0 | 0 | 1 |
-| first_conversion_residue: its top minus ref before the MSB decision against the second conversion (0.1 LSB) | transistors | 0.009 | 0.015 | 0.004 |
+| offset_tracking: converter offset at trim zero less the comparator alone, worst of the same seeds (1.25 mV) | transistors | 0.40 | 0.21 | 0.40 |
+| first_conversion: code error of the first conversion of 0.585 V after a 1.9 us reset (2 LSB) | transistors | 0 | 0 | 0 |
+| first_conversion_residue: its top minus ref before the MSB decision against the second conversion (0.1 LSB) | transistors | 0.002 | 0.013 | 0.004 |
 | reset_gate_stress: largest voltage across the reset cell (1.65 V) | transistors | 1.48 | 1.50 | 1.46 |
-| top_plate_min: lowest top plate (at least -0.3 V) | transistors | 0.012 | 0.010 | 0.029 |
-| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.163 | 0.047 | 0.280 |
-| vcm_error: vcm pin against its source at the sampling instant, 20 conversions (0.1 LSB) | transistors | 0.019 | 0.087 | 0.011 |
-| history: spread of top minus ref before the MSB decision of 0.45, 0.55, 0.62 and 0.70 V, each after three codes (0.1 LSB) | transistors | 0.007 | 0.058 | 0.039 |
-| vref_overlap: charge a conversion passes from vref to ground while both switches of a slice conduct, trim code 127 (10 fC) | transistors | 0.16 | 0.01 | 1.08 |
+| slice_stress, slice_stress_power: largest voltage across any device of the switch slices and the sampling driver, convert and power (1.65 V) | transistors | 1.43 | 1.31 | 1.55 |
+| top_plate_min: lowest top plate (at least -0.3 V) | transistors | 0.014 | 0.013 | 0.032 |
+| bottom_plate_min: lowest bottom or trim plate over convert (at least -0.3 V) | transistors | -0.105 | -0.124 | -0.122 |
+| bottom_plate_min_power: the same over power, trim code 127 (at least -0.3 V) | transistors | -0.186 | -0.161 | -0.207 |
+| bottom_plate_max: vdd less the highest bottom plate (at least -0.3 V) | transistors | 0.142 | 0.019 | 0.264 |
+| vcm_error: vcm pin against its source at the sampling instant, 20 conversions (0.1 LSB) | transistors | 0.022 | 0.090 | 0.006 |
+| history: spread of top minus ref before the MSB decision of 0.45, 0.55, 0.62 and 0.70 V, each after three codes (0.1 LSB) | transistors | 0.007 | 0.057 | 0.039 |
+| transitions_agreement: T(51), T(563) and T(972) at trim zero, largest difference of model and transistors (0.25 LSB) | model and transistors | 0.196 | 0.050 | 0.206 |
+| vref_overlap: charge a conversion passes from vref to ground while both switches of a slice conduct, trim code 127 (10 fC) | transistors | 0.23 | 0.02 | 0.76 |
 | array_reduction: reduced port matrix against .ac of the extracted array, largest relative entry difference, nominal and 3 seeds (1e-4) | extracted array | 4.8e-6 | 4.6e-6 | 4.3e-6 |
 | array_reduction_draws: transistor delvto, full against reduced converter deck, 3 seeds (0 mV) | transistors | 0 | 0 | 0 |
-| array_reduction_codes, array_reduction_msb_residue: codes 307 and 716 on both arrays (0), MSB residue difference (0.05 LSB) | transistors | 0, 0.029 | tt only | tt only |
+| array_reduction_codes, array_reduction_msb_residue: codes 307 and 716 on both arrays (0), MSB residue difference (0.05 LSB) | transistors | 0, 0.023 | tt only | tt only |
 | logic_bench, logic_reset_unknowns: failures of the Verilator bench around the model, outputs unknown after reset in Icarus (0, 0) | logic | 0, 0 | | |
 | logic_setup_slack, logic_hold_slack, logic_route_violations: routed, slow and fast Liberty with 5% derate (0 ns, 0 ns, 0) | logic flow | 23.32 ns, 0.11 ns, 0 | | |
+
+The lowest plate over convert is t6 at tt and ff and b5 at ss, and the most stressed slice device
+is the sampling driver's first long-channel stage (xdriver.xc1n), whose output swings 0.19 V past
+its rails when smp switches. No plate set on a decision edge falls below -0.01 V any more. Before,
+the MSB plate's fall dragged bit 8 to -0.33 V at ff, with 1.65 V across the bit 8 slice. Each bit
+8 to 0 slice now turns its ground switch on through a slow-rising gate of its own, so a cleared
+plate falls only once the plate set on the same edge has left ground
+(doc/notes/bottom-plate-excursions.md).
 
 Row 1 (dc_after_trim) is within 1 LSB at every corner. In the first run on the reduced array one
 input of sixteen (0.59 V, converted after 0.41 V) read 2 LSB low at ss_1p08V_m20C, because the
@@ -116,19 +129,31 @@ switch on the plate side, and the gates are twice as wide (doc/notes/sampling-me
 row is the project's own, tighter than the plan's budget for a single channel.
 
 The power row runs at trim code 127 with trim_sign low, so every trim slice switches in each
-conversion. The reference and ground switches of a slice share one gate, and the charge that passes
-from vref to ground while both conduct is about 1 fC a conversion at worst, against 11 pC that vref
-gives the array (doc/notes/reference-switch-overlap.md). The comparator's kick on the top plate
-depends on the code: 2 ns into the bit 0 evaluation, top minus ref spreads by 0.35 LSB over the
-convert inputs at ss, 0.69 LSB at tt and 1.12 LSB at ff, where the latch has partly regenerated by
-then. It acts as a small gain error, which no row holds and the model leaves out
-(doc/notes/model-real-number.md).
+conversion. In each bit 8 to 0 slice the ground switch now has a gate of its own that turns on
+late and off early, and the charge that passes from vref to ground while both switches conduct is
+under 1 fC a conversion, against 11.5 pC that vref gives the array (doc/notes/reference-switch-overlap.md).
+
+The comparator's common-mode kick at each evaluation reaches the top plate through the array and
+the plate switches, and ref straight from C(ref). Before this build it grew with the number of bits
+at 1, and at ff 0.55 V read 562 in place of 563. The comparator now neutralises its tail step, so
+the kick's code-dependent part is under 0.05 LSB at every corner, and the model carries what is
+left as a zero and a slope with the share of the bit capacitance on vref
+(doc/notes/comparator-noise-and-kick.md). The transitions bench finds T(51), T(563) and T(972)
+to 1/32 LSB on transistors in one paused transient and on the model to 0.001 LSB:
+
+| transition at trim zero (LSB) | tt transistors | tt model | ss transistors | ss model | ff transistors | ff model |
+|---|---|---|---|---|---|---|
+| T(51) | 51.094 | 50.999 | 50.969 | 51.019 | 51.094 | 51.101 |
+| T(563) | 563.031 | 562.938 | 563.031 | 562.991 | 563.219 | 563.013 |
+| T(972) | 972.031 | 971.835 | 971.906 | 971.917 | 972.094 | 971.888 |
 
 No schematic-array figures of this build exist, because every whole-converter bench takes the
-extracted array. The reduction is exact to the printed digits of the array_reduction rows, and the
-conversions on the extracted array itself differ only by its own rshunt leak, which grows to about
-0.5 LSB by bit 0 (doc/notes/array-reduction.md). Of the first transistor build, which had the
-array on its schematic and a different switch design, the README keeps only the CPU row.
+extracted array. The reduction is exact to the printed digits of the array_reduction rows. The
+conversions on the extracted array itself differ by its own rshunt leak, so array_reduction's two
+check conversions run at rshunt 1e13, where the extracted top plate sits 0.30 LSB lower by bit 0
+(0.54 LSB at the configuration's 5e11, doc/notes/array-reduction.md). Of the first transistor
+build, which had the array on its schematic and a different switch design, the README keeps only
+the CPU row.
 
 ## Offset trim
 
@@ -136,14 +161,15 @@ The offset trim adds or removes up to 63.5 LSB in steps of half an LSB. A tester
 inputs a quarter LSB either side of the ideal transition from code 306 to 307, 16 times each, and
 tools/trim.py turns the codes into trim_sign and trim[6:0]. A
 noise-free part then sits within 0.25 LSB. The procedure refuses readings that disagree beyond what
-the comparator's noise allows. doc/trim_procedure.md gives the inputs, the data format, the
+the comparator's noise allows, among them an upper input whose mean code reads below the lower one's
+(doc/notes/trim-contradicting-readings.md). doc/trim_procedure.md gives the inputs, the data format, the
 arithmetic, the errors and the tester time, and the study on the model behind the repeat count.
 
 The trim bench runs the procedure on transistors with one reading an input, because the
 transistor runs have no noise. It makes the two trim inputs at trim zero
 and, at the new code, four checks 0.25 LSB apart, all in one transient, on each of the 20 seeds of
 the comparator offset row at every corner. All 60 seed runs ran through, with offsets of -4.5 to
-+3 LSB at trim zero and within 0.5 LSB after trim. The plot shows each seed's offset at trim zero
++2.5 LSB at trim zero and within 0.5 LSB after trim. The plot shows each seed's offset at trim zero
 and after trim.
 
 ![offset before and after trim](plots/trim_offsets.png)
@@ -152,21 +178,23 @@ and after trim.
 
 The real-number model (model/sar10_model.sv) takes the bit and trim capacitances and C(top) from
 the extracted array reduced to its ports, the comparator's offset from the comparator-alone bench at the
-same seed, its input noise from .noise, and the reset pair's systematic offset from a run of the
-pair on its array load, all at the bench's corner. doc/notes/model-real-number.md describes it.
+same seed, its input noise from .noise, the reset pair's systematic offset from a run of the
+pair on its array load, and the comparator's kick from a run of the core with every bit plate on
+ground and then on vref, all at the bench's corner. doc/notes/model-real-number.md describes it.
 
 | figure (model_dynamic) | tt | ss | ff |
 |---|---|---|---|
-| SINAD (dB) | 58.6 | 59.5 | 58.4 |
-| SFDR (dB) | 77.2 | 79.5 | 78.4 |
-| THD, harmonics 2 to 10, noise off (dB) | -84.9 | -84.9 | -87.2 |
-| SFDR, noise off (dB) | 77.8 | 77.8 | 77.3 |
-| ENOB (bits) | 9.45 | 9.59 | 9.40 |
-| comparator input noise, .noise estimate (uV rms) | 203 | 162 | 219 |
-| the same in LSB at the input (LSB rms) | 0.249 | 0.197 | 0.271 |
-| systematic offset at trim zero, reset pair on its array load (mV) | -0.000 | -0.020 | 0.029 |
-| C(top) at the comparator (pF) | 4.816 | 5.142 | 4.491 |
-| one LSB at the comparator (mV) | 0.815 | 0.821 | 0.807 |
+| SINAD (dB) | 59.8 | 60.1 | 59.7 |
+| SFDR (dB) | 78.3 | 78.7 | 78.5 |
+| THD, harmonics 2 to 10, noise off (dB) | -81.3 | -85.2 | -88.9 |
+| SFDR, noise off (dB) | 76.8 | 75.7 | 77.7 |
+| ENOB (bits) | 9.64 | 9.69 | 9.62 |
+| comparator input noise, .noise estimate (uV rms) | 133 | 114 | 143 |
+| the same in LSB at the input (LSB rms) | 0.165 | 0.139 | 0.178 |
+| systematic offset at trim zero, reset pair on its array load (mV) | -0.000 | -0.019 | 0.029 |
+| comparator kick, every bit plate on ground, and its slope to every plate on vref (mV) | -0.008, -0.073 | -0.014, -0.020 | 0.043, -0.110 |
+| C(top) at the comparator (pF) | 4.844 | 5.171 | 4.516 |
+| one LSB at the comparator (mV) | 0.810 | 0.817 | 0.803 |
 
 Over the 200 seeds of model_linearity at tt the largest DNL was 0.242 LSB and the largest INL 0.181
 LSB, with no missing code, so every seed passed. The linearity plot shows the range of DNL and INL
@@ -181,8 +209,8 @@ On a 1,024-point record with the comparator's noise, the largest spur is a noise
 harmonic, so the SFDR row gives the highest bin of the noise floor rather than the converter's
 distortion. The same bench converts the sine a second time with noise off and prints its THD over
 harmonics 2 to 10 and its SFDR, which the table gives. With noise off the largest spur (about
-78 dB) is still not a harmonic, because THD stays near -85 dB, so it is the quantisation of this
-coherent record.
+77 dB) is still not a harmonic, because THD stays at -81 to -89 dB, so it is the quantisation of
+this coherent record.
 
 ![model linearity](plots/model_linearity.png)
 
@@ -190,24 +218,27 @@ coherent record.
 
 ## Comparator
 
-The comparator is a StrongARM latch with PMOS inputs, followed by a NOR SR latch. Its decision time
-changes little below 1 mV of overdrive and falls by about a quarter over the next two decades, at ss
-from 5.41 ns at 0.1 mV and 5.27 ns at 1 mV to 3.88 ns at 100 mV. Row 6 takes half an LSB at the
-comparator (0.42 mV), where ss gives 5.34 ns against 20 ns. The plot comes from the overdrive sweep
-that `make datasheet-plots` runs through signoff sim on the schematic comparator, whose 0.42 mV
-points equal the CI run's decision_time figures.
+The comparator is a StrongARM latch with PMOS inputs, followed by a NOR SR latch. Its pair runs
+near weak inversion and integrates onto about 55 fF on each middle node, which sets its noise,
+with cascodes that hold the pair's drains and neutralising devices that return the charge of the
+tail's step to the inputs (doc/notes/comparator-noise-and-kick.md). Row 6 takes half an LSB at the
+comparator (0.42 mV), where ss gives 9.15 ns against 20 ns and the plan's 10 ns. comparator_delay
+also gives the supply charge of one conversion, ten evaluations with their precharge and 200 ns of
+sampling at the idle current: 3.85 pC at tt, 2.73 pC at ss and 5.33 pC at ff. The plot comes from
+the overdrive sweep that `make datasheet-plots` runs through signoff sim on the schematic
+comparator, whose 0.42 mV points equal the CI run's decision_time figures.
 
 ![decision time against overdrive](plots/decision_time.png)
 
 ## Power
 
 The power bench converts mid-scale four times at trim code 127 and averages from the second
-conversion, on transistors with the extracted array at tt_1p20V_25C: 12.74 uW in all, of which
-3.22 uW from vdda, 9.51 uW from vref and 0.008 uW from vcm, against 30 uW. The logic and the input
-source are excluded. vref gives 11.4 pC a conversion in peaks of up to 0.99 mA. It charges the
+conversion, on transistors with the extracted array at tt_1p20V_25C: 14.99 uW in all, of which
+5.36 uW from vdda, 9.62 uW from vref and 0.009 uW from vcm, against 30 uW. The logic and the input
+source are excluded. vref gives 11.5 pC a conversion in peaks of up to 1.02 mA. It charges the
 extracted bottom plates at every trial, with their coupling to the other plates and to substrate,
-so it takes most of the power. At trim code zero the CI run of 0437df6 read 10.39 uW, 7.37 uW of it
-from vref. ss gives 11.99 uW and ff 14.34 uW.
+so it takes most of the power. The comparator's integrating capacitors raised vdda's share from
+3.22 uW in the CI run of a2a2f09. ss gives 13.45 uW and ff 17.58 uW.
 
 ## The drawn array
 
@@ -238,13 +269,14 @@ wide Metal1 to Metal5 or TopMetal2 line is below the kit's wide-line rules.
 ## What was run and what was not
 
 Run, in the CI run named above, at all three corners: convert, dc_trimmed, first_conversion,
-power, trim_range, comparator_delay and model_dynamic, the comparator offset and the trim bench on
-the same 20 seeds, and array_reduction nominal and on three seeds. At tt only: model_linearity on
-200 seeds, and array_reduction's two conversions on the extracted array. Once, with no process
-corner: the logic bench and the logic flow. The array's own sign-off ran its bench at all three
-corners, with DRC, LVS and extraction. The three planted faults (the MSB slices' controls swapped
-against converts_typical, the comparator's input pair at a tenth of its width against sinad, and the
-logic's comparator enable one cycle too long against logic_bench) each failed its row.
+power, trim_range, transitions, comparator_delay and model_dynamic, the comparator offset and the
+trim bench on the same 20 seeds, and array_reduction nominal and on three seeds. At tt only:
+model_linearity on 200 seeds, and array_reduction's two conversions on the extracted array. Once,
+with no process corner: the logic bench and the logic flow. The array's own sign-off ran its bench
+at all three corners, with DRC, LVS and extraction. The three planted faults each failed their row:
+the MSB slices' controls swapped (converts_typical), the comparator's input pair at a tenth of its
+width (enob_aim, because it no longer takes SINAD below row 5's 56 dB, signoff/pending), and the
+logic's comparator enable one cycle too long (logic_bench).
 
 signoff did not run comparator_noise and topreset, because no row uses them. The model's block runs
 take the comparator's .noise and the reset pair's offset themselves. The plots come from the same
@@ -253,6 +285,7 @@ run's folders and from an overdrive sweep of comparator_delay at each corner
 
 Not run: any block other than the array drawn or extracted, the kit's density and antenna rules on
 the array, a transient noise simulation of the converter (the model carries the noise), the second
-channel and its crosstalk through a shared vcm, and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md).
-`make crossings` last ran on commit 76b643b, before this build's trim, model and logic work and the
-resized sampling gates and switch stacks, and its report is doc/crossings.md.
+channel and its crosstalk through a shared vcm, a bench with trim_sign high that looks at the
+plates, and the trim repeat study at any corner but tt on seed 1 (doc/trim_procedure.md).
+`make crossings` last ran on commit 76b643b, before this build's trim, model and logic work, the
+resized sampling gates and switch stacks, the comparator's resize and the slow ground gates, and its report is doc/crossings.md.

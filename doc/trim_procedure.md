@@ -77,9 +77,10 @@ trim_code = 8
 
 ## Checks on the readings
 
-The comparator's input noise is 162 to 219 uV rms over the three corners, the .noise estimate that
-model_dynamic takes from the schematic comparator in the CI run of a2a2f09. An LSB is 0.81 to
-0.82 mV at the comparator, so a reading carries 0.197 to 0.271 LSB rms of noise at the input. At one
+The comparator's input noise is 114 to 143 uV rms over the three corners, the .noise estimate that
+model_dynamic takes from the schematic comparator in the CI run of c47acba (162 to 219 uV before
+the comparator's resize). An LSB is 0.80 to 0.82 mV at the comparator, so a reading carries 0.139
+to 0.178 LSB rms of noise at the input. The checks below were set for up to 0.3 LSB rms. At one
 level the readings take two adjacent codes, sometimes three. Four codes (a spread of 3) need two
 noise samples more than 2 LSB apart, above 5 sigma of their difference. We estimated, for 0.3 LSB
 rms, that noise alone does so in about 3 parts in 10^5 at 16 repeats, and the study below refused
@@ -151,7 +152,9 @@ No draw was refused. The span of 5 mV is about three sigma of the comparator off
 99.9th percentile. Noise is not the only reason. The model's trim weights, taken from the extracted
 array, are not exact half-LSB steps: the Cu/2 weight is 0.60 LSB and the 32 Cu weight is 31.4 LSB.
 A one-pass trim that counts 0.5 LSB a step therefore misses large codes by more than a quarter
-LSB. This was run at one corner on one mismatch seed only.
+LSB. This was run at one corner on one mismatch seed only, with the comparator of that build
+(0.250 LSB rms where the present one gives 0.165) and with the earlier check on the step between
+the two means. It has not been rerun since either changed.
 
 ## Tester time
 
@@ -167,14 +170,14 @@ four checks 0.25 LSB apart about the centre of code 307 after trim. Sign-off run
 on the 20 mismatch seeds of the comparator offset row at each of the three corners (samples = 20 in
 signoff/sar10.toml), on transistors with the extracted array reduced to its ports and every other
 block on its SPICE netlist. dc_trimmed makes the same two conversions once a corner, with no
-mismatch seed, and then its 16 inputs. The CI run of commit a2a2f09 gave the figures below.
+mismatch seed, and then its 16 inputs. The CI run of commit c47acba gave the figures below.
 
 | corner | offset at trim zero (LSB) | largest offset after trim (LSB) | seeds at 0.5 LSB | largest offset_tracking (mV) | CPU (minutes) |
 |---|---|---|---|---|---|
-| tt_1p20V_25C | -3.5 to 2.5 | 0.25 | 0 | 0.34 | 21.8 |
-| ss_1p08V_m20C | -3.0 to 3.0 | 0.5 | 1 | 0.37 | 22.2 |
-| ff_1p32V_85C | -4.5 to 3.0 | 0.5 | 1 | 0.42 | 21.8 |
+| tt_1p20V_25C | -4.0 to 2.0 | 0.5 | 4 | 0.40 | 28.2 |
+| ss_1p08V_m20C | -4.5 to 2.5 | 0.25 | 0 | 0.21 | 30.5 |
+| ff_1p32V_85C | -4.0 to 2.0 | 0.5 | 2 | 0.40 | 29.6 |
 
-The 60 runs took 65.8 CPU-minutes, each with its seed's first pass and comparator-alone run. The
+The 60 runs took 88.3 CPU-minutes, each with its seed's first pass and comparator-alone run. The
 four checks resolve the offset after trim in steps of 0.25 LSB, so a reading of 0.5 LSB stands for a
 remaining offset from 0.375 to 0.625 LSB.

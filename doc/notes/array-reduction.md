@@ -41,6 +41,16 @@ extracted array's top plate the lower. That growth is the extracted array's own 
 of the 1,088 cmim inner nodes next to the top plate carries a 5e11 ohm shunt, about 4.6e8 ohm from
 the top plate in all, which no real array has.
 
+The first CI run after the comparator's resize (commit e1db882) failed array_reduction_codes: code
+716.5 read 717 on the extracted array and 716 on the reduced one, with the extracted top plate
+0.54 LSB lower before bit 0. The reduced array was right. The leak alone had used up the half LSB
+between a code centre and its transitions once the converter's offset at trim zero moved a little.
+The two check conversions now run at rshunt 1e13 on both arrays, where the extracted top plate sits
+0.30 LSB lower before bit 0 and the codes agree (`signoff sim signoff/sar10.toml array_reduction
+--corner tt_1p20V_25C --samples 0` on commit c47acba, MSB residue difference 0.023 LSB). The leak
+does not fall twentyfold with the shunt, so part of the 0.30 LSB is not rshunt. The typical corner's
+operating point holds at 1e13, and the check runs at that corner alone.
+
 ## rshunt on the reduced array
 
 With the midpoints gone, the top plate carries a single rshunt. At 5e11 ohm and 0.5 V that is 1 pA,
