@@ -2,7 +2,7 @@
 # Outside CI; the PNG files are committed with the run named in RUN.
 
 PLOT_VENV := build/plot-venv
-OVERDRIVES := 0.1m,0.2m,0.42m,1m,3m,10m,30m,100m
+OVERDRIVES := 0.15m,0.2m,0.42m,1m,3m,10m,30m,100m
 SWEEP_DIR := build/datasheet/decision_sweep
 RUN ?= $(error name the run that made the sign-off folder, e.g. RUN="signoff run of commit abc1234")
 
