@@ -68,9 +68,9 @@ and 14.99 uW at trim code 127 (row 7), and the model agrees with the transistors
 16 inputs and within 0.21 LSB on three code transitions. The sampled charge forgets the previous
 code to 0.057 LSB at worst (row history), the vcm line is within 0.090 LSB of its source at the
 sampling instant, no bottom plate goes below -0.21 V, and no device of a switch slice or the
-sampling driver sees more than 1.55 V. The drawn array alone ends SIGNOFF PASS. signoff/pending
-keeps two project items, so the converter's run ends as the last line of its log says: the planted
-comparator fault that no longer reaches row 5's 56 dB, and the CPU budget (below).
+sampling driver sees more than 1.55 V. Both the drawn array alone and the converter end SIGNOFF PASS. signoff/pending keeps two project
+items that no check of signoff judges: the planted comparator fault that no longer reaches row 5's
+56 dB, and the CPU budget (below).
 
 After `make test`, signoff writes the converter's rows to build/signoff/sar10/spec/table.md, one line
 a row with its worst figure over every corner and seed, where that fell, the least and the greatest
@@ -86,32 +86,34 @@ the array in it is extracted. The figure of each corner and seed is in spec/valu
 | first build, CI of 8c525a1, schematic array | 44 to 52 s at tt | 328 CPU-minutes (signoff run) | 49 min on 8 cores |
 | extracted array, CI of b442edd, 5 conversions a trim seed | 32.1 s at tt (one-conversion deck, `rusage`) | 187 CPU-minutes for all of .ci/run | 27.9 min on 8 cores |
 | CI of 0437df6, the extracted array reduced to its ports | about 12 s at tt (convert: 98 s for 250 ns of reset and 8 conversions) | 122 CPU-minutes for all of .ci/run | 18.9 min on 8 cores |
-| this build, CI of a2a2f09, twice the gate width, 6 conversions a trim seed | about 10 s at tt (convert: 206 s for 250 ns of reset and 20 conversions) | 111 CPU-minutes for all of .ci/run | 18.8 min on 8 cores |
+| CI of a2a2f09, twice the gate width, 6 conversions a trim seed | about 10 s at tt (convert: 206 s for 250 ns of reset and 20 conversions) | 111 CPU-minutes for all of .ci/run | 18.8 min on 8 cores |
+| CI of e1db882, resized comparator, slow ground gates, transitions bench, at most four benches at once | about 14 s at tt (convert: 275 s) | 159.7 CPU-minutes for all of .ci/run | 44.7 min on 8 cores |
+| this build, CI of c47acba, the same circuit | convert 16.4 CPU-minutes for three corners | 194.9 CPU-minutes for all of .ci/run (11,540 s user and 155 s system) | 53.7 min on 8 cores |
 
-The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time` (6,539 s
-user and 101 s system in the run of a2a2f09), so on a 2-core machine at least 56 minutes.
-`make test` prints each bench's share after the sign-off (tools/cpu_table.py), from the CPU that every
-command bench prints (its own and its children's) and the elapsed time of each deck's single-thread
-ngspice run:
+The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time`. It is over
+the 150 CPU-minute budget, which signoff/pending states. The same deck costs very different CPU
+time with the machine's load: one conversion deck took 26.2 s of ngspice analysis alone on the old
+circuit and 33.1 s on this one, but 51 s and 58 s with ten runs sharing eight cores, which is why
+`make test` runs at most four benches at once. The two CI runs of this circuit gave 151.7 and 184.8
+CPU-minutes of benches. Each bench's share in the run of c47acba (tools/cpu_table.py):
 
-| bench | runs | CPU-minutes in the run of a2a2f09 |
+| bench | runs | CPU-minutes in the run of c47acba |
 |---|---|---|
-| trim (6 conversions a seed, and each seed's first pass and comparator run) | 60 | 65.8 |
-| convert (20 conversions) | 3 | 10.7 |
-| dc_trimmed (18 conversions and the model's block runs) | 3 | 9.8 |
-| model_linearity (arrays from the reduction, then the model) | 200 | 3.6 |
-| trim_range (18 readings, each stopped 46 ns after the sampling instant) | 3 | 3.0 |
-| array_reduction (including two conversions on the extracted array at tt) | 12 | 2.8 |
-| logic_flow | 1 | 2.5 |
-| power (at every corner for row vref_overlap) | 3 | 2.2 |
-| comparator_offset | 60 | 2.0 |
-| first_conversion (two conversions) | 3 | 1.4 |
-| sar10_array (array bench, DRC, LVS, extraction) | | 0.7 |
-| model_dynamic, logic_bench, comparator_delay | 7 | 0.4 |
-| all benches | | 104.9 |
+| trim (6 conversions a seed, and each seed's first pass and comparator run) | 60 | 108.1 |
+| convert (20 conversions) | 3 | 16.4 |
+| dc_trimmed (18 conversions and the model's block runs) | 3 | 15.9 |
+| transitions (18 conversions a corner and the model's block runs) | 3 | 15.8 |
+| trim_range | 3 | 5.6 |
+| model_linearity | 200 | 4.8 |
+| array_reduction (including two conversions on the extracted array at tt) | 12 | 4.3 |
+| comparator_offset | 60 | 3.8 |
+| logic_flow | 1 | 3.4 |
+| power | 3 | 3.3 |
+| first_conversion | 3 | 1.9 |
+| model_dynamic, logic_bench, comparator_delay | 7 | 1.6 |
+| all benches of sar10 | | 184.8 |
 
-The rest of the 111 minutes is the builds, the unit tests (43 s) and the three planted faults (204 s
-of wall time, run in parallel). doc/notes/conversion-cpu-time.md keeps the attempts behind these
+doc/notes/conversion-cpu-time.md keeps the attempts behind these
 figures.
 
 ## Set-up and use
