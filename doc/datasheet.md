@@ -69,7 +69,8 @@ first_conversion_residue), so the production trim counts it.
 Every figure in this section comes from `bash .ci/run` on a clean clone of commit c47acba (`signoff
 run signoff/sar10.toml` and `signoff run signoff/sar10_array.toml`), with the corners of the locked
 limits: tt_1p20V_25C, ss_1p08V_m20C (res, cap and hbt wcs) and ff_1p32V_85C (bcs). Later commits
-change only the documents, the plots and the wording of signoff/pending. Where a row has
+change only the documents, the plots, the sweep range of `make datasheet-plots` and the wording of
+signoff/pending. Where a row has
 samples, the figure is the worst of 20 fixed mismatch seeds (200 for linearity_yield). "Transistors"
 means every block on transistors with the drawn array extracted, reduced exactly to its ports with
 the seed's own capacitor draws, and the logic co-simulated; "schematic" a block alone on its
