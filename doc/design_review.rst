@@ -7,9 +7,10 @@ review, C1 to C3 from a second reading of the plan and the specification, R10 to
 of the first transistor build, R18 to R22 from the review of the plan for the drawn array, the
 model and the trim procedure, R23 to R32 from the review of the converter as built, R33 to R36
 from the review of the plan for the reduced array and the sampling repair, R37 and R38 from the
-runs of that repair, R39 to R43 from the review of the sampling repair and the reduced array, and
-R44 and R45 from the review of the plan for the comparator and the drawn reset pair. Severity is high where
-a binding row would fail, medium where a row could pass without holding, and low otherwise.
+runs of that repair, R39 to R43 from the review of the sampling repair and the reduced array, R44
+and R45 from the review of the plan for the comparator and the drawn reset pair, and R46 from a
+reading of the trim documents. Severity is high where a binding row would fail, medium where a row
+could pass without holding, and low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -395,3 +396,9 @@ a binding row would fail, medium where a row could pass without holding, and low
      - Noise, kick, offset and decision time are sized in one step before the comparator is drawn
        (doc/notes/comparator-noise-and-kick.md).
      - comparator_noise, model_dynamic (project row enob_aim) and transitions at every corner
+   * - R46
+     - The documents said a noise-free part is left within 0.25 LSB, but the drawn trim weights are
+       not half-LSB multiples.
+     - low
+     - Statement narrowed: up to 0.73 LSB over +-24 mV (doc/trim_procedure.md).
+     - trim_range at every corner

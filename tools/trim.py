@@ -8,6 +8,7 @@ import re
 import sys
 
 CODES = 1024
+# nominal weight of trim bit 0; the drawn weights differ (doc/trim_procedure.md, Drawn trim weights)
 TRIM_STEP_LSB = 0.5
 TRIM_CODE_MAX = 127
 

@@ -158,10 +158,14 @@ the CPU row.
 
 ## Offset trim
 
-The offset trim adds or removes up to 63.5 LSB in steps of half an LSB. A tester converts two DC
-inputs a quarter LSB either side of the ideal transition from code 306 to 307, 16 times each, and
-tools/trim.py turns the codes into trim_sign and trim[6:0]. A
-noise-free part then sits within 0.25 LSB. The procedure refuses readings that disagree beyond what
+The offset trim adds or removes up to 63.5 LSB in nominal steps of half an LSB (the largest step on
+transistors is 0.61 LSB, row trim_step). A tester converts two DC inputs a quarter LSB either side
+of the ideal transition from code 306 to 307, 16 times each, and tools/trim.py turns the codes into
+trim_sign and trim[6:0], counting half an LSB a step. The drawn trim weights are not exact half-LSB
+steps, so a noise-free part can be left more than 0.25 LSB off: up to 0.73 LSB over the +-24 mV that
+the trim must cover, by arithmetic on the weights that trim_range measures (doc/trim_procedure.md,
+Drawn trim weights). That is within row 3's 1 LSB, but not within its 0.5 LSB stretch over that
+whole range. The procedure refuses readings that disagree beyond what
 the comparator's noise allows, among them an upper input whose mean code reads below the lower one's
 (doc/notes/trim-contradicting-readings.md). doc/trim_procedure.md gives the inputs, the data format, the
 arithmetic, the errors and the tester time, and the study on the model behind the repeat count.

@@ -1,8 +1,9 @@
 # Production offset trim
 
 Each sar10 channel carries a signed seven-bit offset trim on the top plate (trim_sign, trim[6:0]).
-One trim step moves the codes by half an LSB, and the full code of 127 steps reaches 63.5 LSB either
-way. The tester sets the trim once per part. It converts two DC inputs at trim code zero, runs
+One trim step moves the codes by about half an LSB (0.09 to 0.61 LSB on transistors, see Drawn trim
+weights), and the full code of 127 steps reaches about 63.5 LSB either way (62.6 LSB on transistors
+at tt). The tester sets the trim once per part. It converts two DC inputs at trim code zero, runs
 tools/trim.py on the readings, and writes the sign and code it prints.
 
 ## Inputs
@@ -59,7 +60,9 @@ two inputs give codes c1 (lower) and c2 (upper), and the estimate is
     o_est = (c1 + c2) / 2 - 307 + 0.5
 
 A noise-free part gives c1 + c2 = 2 * 307 - 1 + 2 * round_to_half(o), so o_est is o rounded to the
-nearest half LSB, which is a whole number of trim steps. After trim such a part is within 0.25 LSB.
+nearest half LSB, which is a whole number of nominal trim steps. With exact half-LSB steps such a
+part would be left within 0.25 LSB. The drawn weights are not exact, so it can be left further off
+(see Drawn trim weights).
 With repeats, c1 and c2 are the mean codes at each input. The trim code is |o_est| / 0.5, rounded to
 the nearest integer. trim_sign is 0 when o_est is positive, which lowers the codes, and 1 when it is
 negative, which raises them. A code of zero is always written with sign 0.
@@ -74,6 +77,27 @@ offset_lsb = 4.0625
 trim_sign = 0
 trim_code = 8
 ```
+
+### Drawn trim weights
+
+With every block on its netlist and the array extracted, bench trim_range measures each weight alone
+(`make bench BENCH=trim_range` at each corner on commit d5b858e, whose circuit is that of the CI run
+of c47acba). With trim_sign 0 the weights are, in LSB at the input:
+
+| corner | Cu/2 | Cu | 2 Cu | 4 Cu | 8 Cu | 16 Cu | 32 Cu | full code |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.598 | 1.070 | 2.023 | 3.993 | 7.857 | 15.695 | 31.361 | 62.60 |
+| ss_1p08V_m20C | 0.587 | 1.065 | 2.020 | 3.991 | 7.861 | 15.704 | 31.381 | 62.61 |
+| ff_1p32V_85C | 0.610 | 1.075 | 2.025 | 3.994 | 7.849 | 15.678 | 31.323 | 62.55 |
+
+With trim_sign 1 each weight differs from these by at most 0.002 LSB. Summed bit by bit, the step
+between adjacent codes runs from 0.09 LSB (code 63 to 64, at ff) to 0.61 LSB (row trim_step). A
+noise-free part with offset o is left with o less the trim's move, the sum of the weights of the
+code the tool writes, taken with its sign. Over the +-24 mV that the trim must cover, that leaves at most
+0.70 LSB at tt, 0.70 at ss and 0.73 at ff, each for an offset just below +28.25 LSB, where the tool
+writes code 56 (27.55 LSB at tt). Within +-5 mV it leaves at most 0.44, 0.42 and 0.46 LSB. Row 3
+allows 1 LSB, and for a noise-free part its 0.5 LSB stretch holds within +-5 mV but not over the
+whole range.
 
 ## Checks on the readings
 
@@ -149,10 +173,9 @@ noise off, to 1/64 LSB.
 No draw was refused. The span of 5 mV is about three sigma of the comparator offset (1.6 mV), and
 24 mV is the range that the trim must cover. At 16 repeats every draw stays below 1 LSB, by
 0.4 LSB within 5 mV and by 0.26 LSB over the whole range. No count meets the 0.5 LSB stretch at the
-99.9th percentile. Noise is not the only reason. The model's trim weights, taken from the extracted
-array, are not exact half-LSB steps: the Cu/2 weight is 0.60 LSB and the 32 Cu weight is 31.4 LSB.
-A one-pass trim that counts 0.5 LSB a step therefore misses large codes by more than a quarter
-LSB. This was run at one corner on one mismatch seed only, with the comparator of that build
+99.9th percentile. Noise is not the only reason: the model's trim weights, taken from the extracted
+array, are not exact half-LSB steps either (see Drawn trim weights). This was run at one corner on
+one mismatch seed only, with the comparator of that build
 (0.250 LSB rms where the present one gives 0.165) and with the earlier check on the step between
 the two means. It has not been rerun since either changed.
 
