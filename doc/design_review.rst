@@ -400,5 +400,5 @@ could pass without holding, and low otherwise.
      - The documents said a noise-free part is left within 0.25 LSB, but the drawn trim weights are
        not half-LSB multiples.
      - low
-     - Statement narrowed: up to 0.73 LSB over +-24 mV (doc/trim_procedure.md).
+     - Statements narrowed; doc/trim_procedure.md gives the weights and what they leave.
      - trim_range at every corner

@@ -88,14 +88,15 @@ the array in it is extracted. The figure of each corner and seed is in spec/valu
 | CI of 0437df6, the extracted array reduced to its ports | about 12 s at tt (convert: 98 s for 250 ns of reset and 8 conversions) | 122 CPU-minutes for all of .ci/run | 18.9 min on 8 cores |
 | CI of a2a2f09, twice the gate width, 6 conversions a trim seed | about 10 s at tt (convert: 206 s for 250 ns of reset and 20 conversions) | 111 CPU-minutes for all of .ci/run | 18.8 min on 8 cores |
 | CI of e1db882, resized comparator, slow ground gates, transitions bench, at most four benches at once | about 14 s at tt (convert: 275 s) | 159.7 CPU-minutes for all of .ci/run | 44.7 min on 8 cores |
-| this build, CI of c47acba, the same circuit | convert 16.4 CPU-minutes for three corners | 194.9 CPU-minutes for all of .ci/run (11,540 s user and 155 s system) | 53.7 min on 8 cores |
+| CI of c47acba, the same circuit | convert 16.4 CPU-minutes for three corners | 194.9 CPU-minutes for all of .ci/run (11,540 s user and 155 s system) | 53.7 min on 8 cores |
+| this build, CI of 6b4d8cd, the same circuit (documents changed) | convert 15.7 CPU-minutes for three corners | 197.8 CPU-minutes for all of .ci/run (11,700 s user and 166 s system) | 54.0 min on 8 cores |
 
 The whole run's CPU is the user and system time of `bash .ci/run` under `/usr/bin/time`. It is over
 the 150 CPU-minute budget, which signoff/pending states. The same deck costs very different CPU
 time with the machine's load: one conversion deck took 26.2 s of ngspice analysis alone on the old
 circuit and 33.1 s on this one, but 51 s and 58 s with ten runs sharing eight cores, which is why
-`make test` runs at most four benches at once. The two CI runs of this circuit gave 151.7 and 184.8
-CPU-minutes of benches. Each bench's share in the run of c47acba (tools/cpu_table.py):
+`make test` runs at most four benches at once. The three CI runs of this circuit gave 151.7, 184.8
+and 188.6 CPU-minutes of benches. Each bench's share in the run of c47acba (tools/cpu_table.py):
 
 | bench | runs | CPU-minutes in the run of c47acba |
 |---|---|---|

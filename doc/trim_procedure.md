@@ -93,11 +93,11 @@ of c47acba). With trim_sign 0 the weights are, in LSB at the input:
 With trim_sign 1 each weight differs from these by at most 0.002 LSB. Summed bit by bit, the step
 between adjacent codes runs from 0.09 LSB (code 63 to 64, at ff) to 0.61 LSB (row trim_step). A
 noise-free part with offset o is left with o less the trim's move, the sum of the weights of the
-code the tool writes, taken with its sign. Over the +-24 mV that the trim must cover, that leaves at most
-0.70 LSB at tt, 0.70 at ss and 0.73 at ff, each for an offset just below +28.25 LSB, where the tool
-writes code 56 (27.55 LSB at tt). Within +-5 mV it leaves at most 0.44, 0.42 and 0.46 LSB. Row 3
-allows 1 LSB, and for a noise-free part its 0.5 LSB stretch holds within +-5 mV but not over the
-whole range.
+code the tool writes, taken with its sign. Over the +-24 mV that the trim must cover, that leaves
+at most 0.70 LSB at tt, 0.70 at ss and 0.73 at ff, each for an offset just below +28.25 LSB, where
+the tool writes code 56 (27.55 LSB at tt). Within +-5 mV it leaves at most 0.44, 0.42 and 0.46 LSB.
+Row 3 allows 1 LSB, and for a noise-free part its 0.5 LSB stretch holds within +-5 mV but not over
+the whole range.
 
 ## Checks on the readings
 
@@ -175,9 +175,8 @@ No draw was refused. The span of 5 mV is about three sigma of the comparator off
 0.4 LSB within 5 mV and by 0.26 LSB over the whole range. No count meets the 0.5 LSB stretch at the
 99.9th percentile. Noise is not the only reason: the model's trim weights, taken from the extracted
 array, are not exact half-LSB steps either (see Drawn trim weights). This was run at one corner on
-one mismatch seed only, with the comparator of that build
-(0.250 LSB rms where the present one gives 0.165) and with the earlier check on the step between
-the two means. It has not been rerun since either changed.
+one mismatch seed only, with the comparator of that build (0.250 LSB rms where the present one
+gives 0.165) and with the earlier check on the step between the two means. It has not been rerun since either changed.
 
 ## Tester time
 
